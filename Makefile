@@ -2,7 +2,7 @@
 
 CONFIG ?= signoff/almgain.toml
 CORNER ?= tt
-BENCHES := ac wake supply startup loop logic flow
+BENCHES := cal ac wake supply startup loop logic flow
 
 .PHONY: all setup rtl test signoff pending clean $(BENCHES)
 

@@ -9,6 +9,7 @@ import numpy as np
 WINDOW_PERIODS = 4
 TOLERANCE_DB = 0.5
 FINAL_WINDOW = 50e-9
+MIN_POINTS = 8
 
 
 def read_waves(path):
@@ -25,21 +26,31 @@ def read_waves(path):
 
 
 def envelope(time, signal, freq):
-    """Amplitude of the tone at freq, one value per window of WINDOW_PERIODS periods."""
+    """Amplitude of the tone at freq, one value per window of WINDOW_PERIODS periods.
+
+    Each window is a least-squares fit of a sine, a cosine and an offset to the simulator's own
+    time points. Interpolating between those points first reads a 4 GHz tone about 0.2 dB low
+    at a 20 ps step.
+    """
     window = WINDOW_PERIODS / freq
-    step = 1 / (freq * 32)
-    grid = np.arange(time[0], time[-1] - window, step)
-    uniform = np.interp(grid, time, signal)
-    per_window = int(round(window / step))
-    count = len(grid) // per_window
+    slot = np.floor((time - time[0]) / window).astype(int)
+    count = int(slot[-1])
     if count < 2:
         raise ValueError("waveform shorter than two windows")
-    grid = grid[: count * per_window].reshape(count, per_window)
-    uniform = uniform[: count * per_window].reshape(count, per_window)
-    phase = 2 * np.pi * freq * grid
-    in_phase = np.mean(uniform * np.cos(phase), axis=1)
-    quadrature = np.mean(uniform * np.sin(phase), axis=1)
-    return grid[:, 0] + window / 2, 2 * np.hypot(in_phase, quadrature)
+    inside = slot < count
+    slot, phase, value = slot[inside], 2 * np.pi * freq * time[inside], signal[inside]
+    if np.min(np.bincount(slot, minlength=count)) < MIN_POINTS:
+        raise ValueError(f"fewer than {MIN_POINTS} time points in a window")
+    basis = np.stack([np.cos(phase), np.sin(phase), np.ones_like(phase)])
+    normal = np.zeros((count, 3, 3))
+    right = np.zeros((count, 3))
+    for row in range(3):
+        right[:, row] = np.bincount(slot, basis[row] * value, minlength=count)
+        for column in range(3):
+            normal[:, row, column] = np.bincount(slot, basis[row] * basis[column], minlength=count)
+    fit = np.linalg.solve(normal, right[:, :, None])[:, :, 0]
+    centres = time[0] + (np.arange(count) + 0.5) * window
+    return centres, np.hypot(fit[:, 0], fit[:, 1])
 
 
 def edges(time, logic, threshold, rising=True):

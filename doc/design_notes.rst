@@ -187,6 +187,16 @@ Bit order of the generated gate netlist
    The first transistor run of the gate netlist gave code 18 where the RTL gives 9, because Yosys
    lists bus bits from bit 0 up. The generator numbers the bits that way.
 
+Envelope read low between time points
+   The wake bench's envelope first resampled rf_out onto a uniform grid by linear interpolation
+   between the simulator's time points. At the 20 ps step that the decks allow, a 4 GHz tone has
+   about 12 points a period, and the straight segments read its amplitude about 0.18 dB low. The
+   same cal bench sample at a 25 ps step read 0.1 dB lower again, which showed the cause. The
+   envelope is now a least-squares fit of a sine, a cosine and an offset to the simulator's own
+   points in each window of four periods, and both steps give the same gain within 0.003 dB
+   (tt, sample 1). Every gain figure of the wake bench before this change is about 0.18 dB low
+   (8.61 dB at tt became 8.79 dB from the same waveform).
+
 Greater-than in ngspice control
    ``>`` in a ``.control`` expression is taken as output redirection, which lost one wake run.
    Comparisons use ``gt``.

@@ -85,3 +85,16 @@ def test_missing_file_makes_main_fail(tmp_path, capsys):
     sys.argv = ["wake_figures.py", "--file", str(tmp_path / "none.txt"), "--source-vpk", "0.0632", "--freq", "4e9"]
     assert wake_figures.main() == 1
     assert " = " not in capsys.readouterr().out
+
+
+def test_envelope_of_sparse_uneven_points_is_exact():
+    rng = np.random.default_rng(7)
+    time = np.cumsum(rng.uniform(12e-12, 28e-12, 2000))
+    centres, amplitude = wake_figures.envelope(time, 0.05 * np.sin(2 * np.pi * FREQ * time + 1.1) + 0.2, FREQ)
+    assert np.allclose(amplitude, 0.05, rtol=1e-6)
+
+
+def test_envelope_needs_enough_points():
+    time = np.arange(0, 20e-9, 200e-12)
+    with pytest.raises(ValueError):
+        wake_figures.envelope(time, np.sin(2 * np.pi * FREQ * time), FREQ)

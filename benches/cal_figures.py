@@ -1,0 +1,140 @@
+#!/usr/bin/env python3
+"""Calibrated small-signal gain, code and trip point from the cal bench's waveforms."""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from wake_figures import edges, envelope
+
+BITS = 5
+SETTLED = 10e-9
+LATCH_LEAD = 14e-9
+HOLD_OFF = 20e-9
+GLITCH = 5e-9
+
+
+def read_waves(path):
+    """Time, rf_out, en, done and the five code bits (top bit first) from one wrdata file."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 16 or data.shape[0] < 100:
+        raise ValueError(f"{path}: expected sixteen columns and many rows")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: non-finite value")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise ValueError(f"{path}: time does not increase")
+    return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7:16:2].T
+
+
+def decode(bits, threshold):
+    """Code at every time point from the bit waveforms, top bit first."""
+    code = np.zeros(bits.shape[1], dtype=int)
+    for bit in bits:
+        code = 2 * code + (bit > threshold)
+    return code
+
+
+def code_changes(time, code, start, stop):
+    """Times and new values of the code between start and stop, ignoring short glitches."""
+    changes = []
+    index = np.flatnonzero(np.diff(code) != 0) + 1
+    for position, i in enumerate(index):
+        if not start < time[i] < stop:
+            continue
+        end = time[index[position + 1]] if position + 1 < len(index) else time[-1]
+        if end - time[i] >= GLITCH:
+            if not changes or changes[-1][1] != code[i]:
+                changes.append((float(time[i]), int(code[i])))
+    return changes
+
+
+def tested_codes(final):
+    """Code under test for bits 4 down to 0 of a successive-approximation search that ended at final."""
+    return [(final >> (bit + 1) << (bit + 1)) | (1 << bit) for bit in range(BITS - 1, -1, -1)]
+
+
+def decision_times(changes, final):
+    """Time of each bit's decision, checked against the sequence the search must show."""
+    tested = tested_codes(final)
+    expected = tested[1:] + ([final] if final != tested[-1] else [])
+    if [value for _, value in changes] != expected:
+        raise ValueError(f"code sequence {[value for _, value in changes]} does not lead to code {final}")
+    first, fourth = changes[0][0], changes[3][0]
+    spacing = (fourth - first) / 3
+    return [first + bit * spacing for bit in range(BITS)]
+
+
+def mean_gain(centres, gain_db, start, stop):
+    """Mean of the gain envelope over one window."""
+    span = (centres >= start) & (centres <= stop)
+    if not span.any():
+        raise ValueError(f"no envelope point between {start:.3g} s and {stop:.3g} s")
+    return float(np.mean(gain_db[span]))
+
+
+def trip_point(gains, kept):
+    """Middle of the tightest bracket of pilot gains that the comparator called low and high."""
+    low = [gain for gain, bit_kept in zip(gains, kept) if bit_kept]
+    high = [gain for gain, bit_kept in zip(gains, kept) if not bit_kept]
+    if not low or not high:
+        return None
+    return (max(low) + min(high)) / 2
+
+
+def figures(time, rf_out, en, done, bits, pilot_vpk, probe_vpk, step, freq, vddd):
+    """Small-signal gain after calibration, code, gain at code 16 and trip point."""
+    rises = edges(time, en, vddd / 2, rising=True)
+    if len(rises) != 1:
+        raise ValueError("en must rise exactly once")
+    done_rises = [t for t in edges(time, done, vddd / 2) if t > rises[0]]
+    if not done_rises or done_rises[0] > step - HOLD_OFF - SETTLED:
+        raise ValueError("done did not rise in time before the pilot steps down")
+    code = decode(bits, vddd / 2)
+    final = int(code[np.searchsorted(time, done_rises[0] + 5e-9)])
+
+    centres, amplitude = envelope(time, rf_out, freq)
+    source = np.where(centres < step, pilot_vpk, probe_vpk)
+    gain_db = 20 * np.log10(np.maximum(2 * amplitude / source, 1e-12))
+
+    decided = decision_times(code_changes(time, code, rises[0], done_rises[0]), final)
+    pilot_gains = [mean_gain(centres, gain_db, t - LATCH_LEAD - SETTLED, t - LATCH_LEAD) for t in decided]
+    kept = [bool(final >> bit & 1) for bit in range(BITS - 1, -1, -1)]
+    values = {
+        "gain_db": mean_gain(centres, gain_db, step + HOLD_OFF, time[-1]),
+        "code": final,
+        "gain_code16_db": pilot_gains[0],
+        "pilot_gain_db": mean_gain(centres, gain_db, done_rises[0] + HOLD_OFF, step - 1e-9),
+        "t_done_us": (done_rises[0] - rises[0]) * 1e6,
+    }
+    trip = trip_point(pilot_gains, kept)
+    if trip is not None:
+        values["trip_db"] = trip
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--file", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "cal.txt"))
+    parser.add_argument("--pilot-vpk", type=float, required=True)
+    parser.add_argument("--probe-vpk", type=float, required=True)
+    parser.add_argument("--step", type=float, required=True)
+    parser.add_argument("--freq", type=float, required=True)
+    parser.add_argument("--vddd", type=float, default=float(os.environ.get("SIGNOFF_VDDD", "1.2")))
+    args = parser.parse_args()
+    print(f"cal_figures: reading {args.file}", file=sys.stderr)
+    try:
+        values = figures(*read_waves(args.file), args.pilot_vpk, args.probe_vpk, args.step, args.freq, args.vddd)
+    except (OSError, ValueError, IndexError) as error:
+        print(f"cal_figures: {error}", file=sys.stderr)
+        return 1
+    if "trip_db" not in values:
+        print("cal_figures: every decision went one way, so the trip point is not bracketed", file=sys.stderr)
+    for name, value in values.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
