@@ -2,9 +2,11 @@ almgain start-up calibration under mismatch, then the small-signal gain
 * en rises at 20 ns and the search runs on the -20 dBm pilot. At 650 ns, after done,
 * the pilot steps down by 20 dB and the gain is read from the envelope.
 
-* supplies
-VCC vcc 0 {vdd}
-VDD vddd 0 {vddd}
+* supplies, ramped from zero
+* Four in ten mismatch samples at fast_hot found no operating point in the powered-down state
+* with full supplies, and every one converges from zero.
+VCC vcc 0 pwl(0 0 5n {vdd})
+VDD vddd 0 pwl(0 0 5n {vddd})
 
 * logic pins, 50 ohm sources with 100 ps edges
 Vclk clk_src 0 pulse(0 {vddd} 5n 100p 100p 12.4n 25n)

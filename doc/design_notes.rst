@@ -237,3 +237,56 @@ Open points
    preamplifier with about 41 fF. The detector draws 5.78 mA at fast_hot against 5 mA. Five
    mismatch samples at tt spread the trip point by 0.21 dB. Each detector output drifts up by
    about 1 mV over 20 ns after a step, whose cause is not found.
+
+Calibration under mismatch
+--------------------------
+
+The cal bench wakes the whole chip with the d_cosim logic on the -20 dBm pilot, lets the search
+run to done, steps the pilot down by 20 dB at 650 ns, and reads the small-signal gain at 4 GHz
+from the envelope between 670 and 700 ns. The comparator's trip point is taken from the search
+itself: each bit's pilot gain is read just before the comparator latches, and the trip lies
+between the highest gain that the comparator called low and the lowest that it called high.
+Each sample takes about 9 CPU minutes (700 ns of the whole netlist), not the 1 minute of the
+plan, because the 40 MHz search alone is 560 ns long.
+
+Operating point of the powered-down chip under mismatch
+   Four of the first ten fast_hot samples found no operating point at t = 0 with full supplies
+   and en low (the PTAT core's npn13G2 went to NaN, and ngspice's transient fallback stopped on
+   "timestep too small"). The bench now ramps vcc and vddd from zero over 5 ns, so the operating
+   point is the trivial one, and all 30 samples run.
+
+Calibrated gain (cal_gain, attempt 1)
+   The first run of the cal bench (10 samples a corner, schematic) gave these figures:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - gain after calibration
+        - code
+        - gain at code 16 before calibration (pilot)
+        - trip point (pilot)
+      * - tt
+        - 8.65 to 9.09 dB
+        - 7 to 21
+        - 8.34 to 10.12 dB
+        - 8.60 to 9.09 dB
+      * - slow_cold
+        - 7.99 to 9.42 dB
+        - 24 to 31 (six at 31)
+        - 5.58 to 8.20 dB
+        - 8.93 to 9.27 dB where bracketed
+      * - fast_hot
+        - 8.34 to 9.43 dB
+        - 0 to 6 (seven at 0)
+        - 9.51 to 11.76 dB
+        - 8.48 to 8.68 dB where bracketed
+
+   Sample 6 at slow_cold reaches only 7.78 dB at the pilot at code 31 and 7.99 dB small-signal,
+   so the row is missed there. The cause is the trim range. The gain at code 16 spreads over
+   6.2 dB across corners and samples (a sigma of 0.5 to 0.8 dB from mismatch alone, more than
+   the plan's budget assumed), while the trim moves it by about +2.0 and -2.3 dB. At fast_hot
+   most samples end at code 0 and keep whatever gain that code gives. The trip point also sits
+   0.1 to 0.4 dB below 9 dB at tt, so the centre of the residue is low. The small-signal gain
+   is 0.05 to 0.14 dB above the pilot gain at tt (up to 0.55 dB at slow_cold at code 31), which
+   is the compression at the pilot.

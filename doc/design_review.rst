@@ -30,15 +30,18 @@ Findings of the first review
        tt, slow_cold and fast_hot. Open: the rectifier moves only about 14 mV/dB, not 27, and five
        mismatch samples at tt spread the trip point by 0.21 dB (one standard deviation), mostly
        from the area draw of the preamplifiers' input and Miller-cancelling devices. The offset
-       phase of the plan's fallback is not built, nor is the cal bench that would print each
-       sample's trip point.
+       phase of the plan's fallback is not built. The cal bench prints each sample's trip point
+       at the pilot: 8.60 to 9.09 dB at tt (10 samples, sigma 0.17 dB), 8.93 to 9.27 dB at
+       slow_cold and 8.48 to 8.68 dB at fast_hot where the search brackets it. Still open.
    * - DR-2
      - At 9 dB the pilot swings cell 2 by most of its bias, so calibration sets the large-signal
        gain and small-signal gain lands 0.3 to 0.75 dB high.
      - high
      - Cell 2 at 10 mA, trim moves no RF current, rectifiers read both half-cycles.
      - compress bench at slow_cold. Not built yet, listed in the pending list. The wake bench
-       measures the gain at the pilot's level, so its figure includes this compression.
+       measures the gain at the pilot's level, so its figure includes this compression. The cal
+       bench reads both: the small-signal gain after calibration is 0.05 to 0.14 dB above the
+       pilot gain at tt, 0.05 to 0.55 dB at slow_cold and 0.04 to 0.08 dB at fast_hot.
    * - DR-3
      - After power-down the bias nodes must slew about 1.95 V while Cin charges through Rterm, and
        the gain is 2 to 5 dB low at 50 ns.
@@ -83,8 +86,10 @@ Findings of the first review
        run of the wider sweep gave 6.73, 6.88, 9.03, 10.88 and 11.00 dB at codes 0, 1, 16, 30 and
        31 at tt, that is +2.0 dB and -2.3 dB about code 16 with a largest step of 0.15 dB. The
        range is narrower than planned because the steering units' ohmic emitter resistance
-       compresses the trim as it does the control (see the design notes). At slow_cold the wake
-       bench's search ended at code 31, so the trim range is open there.
+       compresses the trim as it does the control (see the design notes). The cal bench prints
+       each sample's gain at code 16 before calibration: 8.34 to 10.12 dB at tt, 5.58 to 8.20 dB
+       at slow_cold and 9.51 to 11.76 dB at fast_hot, so the search ends at code 31 in six
+       slow_cold samples and at code 0 in seven fast_hot samples. The trim range is open.
    * - DR-8
      - A fall of en in the 37 ns before the last comparator edge lets bit 0 be decided on a dead
        detector and marked valid.
@@ -107,8 +112,9 @@ Findings of the first review
      - medium
      - Short benches for planted faults, CPU times recorded from a whole run.
      - README records the run time of each bench from a whole CI run (22 minutes of wall time on
-       8 cores with both planted faults). The wake bench takes 17 to 20 minutes a corner. Open:
-       the calibration bench is not built (see the pending list).
+       8 cores with both planted faults). The wake bench takes 17 to 20 minutes a corner. The
+       cal bench takes about 9 CPU minutes a sample, not 1, so its 30 samples are the largest part
+       of a CI run (see the README for the run that measured it).
 
 Cases of the second review
 --------------------------
@@ -144,7 +150,9 @@ Cases of the second review
      - high
      - Q3 and Q4 are separate unit instances, four a side in cell 1 and ten a side in cell 2, so
        the draw averages to 0.07 VT and 0.045 VT.
-     - cal bench under mismatch (10 samples a corner). Open: the cal bench is not built yet.
+     - cal bench under mismatch (10 samples a corner): the code spreads from 7 to 21 at tt and
+       the gain at code 16 before calibration has a sigma of 0.53 dB at tt and 0.83 dB at
+       slow_cold, so the trim range does not cover corners and mismatch together. Open.
    * - 3
      - A short low pulse on en cuts the analog bias but is not seen by the two-flop synchroniser,
        so a search decides bits on a dead detector and marks the code valid.

@@ -47,7 +47,7 @@ reason, and CI prints that list.
 | input_rl, 2 to 12 GHz | at least 8 dB | 11.1 dB | not measured | not measured | open |
 | bias_loop: phase margin | at least 45 deg | not measured | 80.7 deg | not measured | open |
 | cell_bias_loop: phase margin | at least 45 deg | not measured | 59.0 deg | not measured | open |
-| cal_gain under mismatch | 8 to 10 dB | no bench yet | | | open |
+| cal_gain: gain after calibration under mismatch, 10 samples | 8 to 10 dB | 8.65 to 9.09 dB | 7.99 to 9.42 dB | 8.34 to 9.43 dB | open at slow_cold |
 | model_match | at most 0.5 dB | no model yet | | | open |
 
 Every figure in this table is from the CI run of `signoff run signoff/almgain.toml` (schematic, no
@@ -92,7 +92,7 @@ Both install the Python packages in `requirements.txt` and build the cosimulated
 
 | target | what it runs |
 |---|---|
-| `make BENCH CORNER=tt` | one bench at one corner (`ac`, `wake`, `supply`, `startup`, `loop`, `logic`, `flow`) |
+| `make BENCH CORNER=tt` | one bench at one corner (`cal`, `ac`, `wake`, `supply`, `startup`, `loop`, `logic`, `flow`) |
 | `make signoff` | the whole sign-off, `signoff run signoff/almgain.toml` |
 | `make pending` | the rows and parts not met yet |
 
