@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from wake_figures import edges, envelope
+from wake_figures import edges, envelope, read_vectors
 
 BITS = 5
 SETTLED = 10e-9
@@ -17,15 +17,8 @@ GLITCH = 5e-9
 
 def read_waves(path):
     """Time, rf_out, en, done and the five code bits (top bit first) from one wrdata file."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 16 or data.shape[0] < 100:
-        raise ValueError(f"{path}: expected sixteen columns and many rows")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: non-finite value")
-    time = data[:, 0]
-    if np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time does not increase")
-    return time, data[:, 1], data[:, 3], data[:, 5], data[:, 7:16:2].T
+    time, vectors = read_vectors(path, 3 + BITS)
+    return time, vectors[0], vectors[1], vectors[2], vectors[3:]
 
 
 def decode(bits, threshold):

@@ -12,17 +12,23 @@ FINAL_WINDOW = 50e-9
 MIN_POINTS = 8
 
 
-def read_waves(path):
-    """Time, rf_out, en and done from one wrdata file of three vectors."""
+def read_vectors(path, count):
+    """Time and count vectors from one wrdata file, which repeats the time before each vector."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 6 or data.shape[0] < 100:
-        raise ValueError(f"{path}: expected six columns and many rows")
+    if data.shape[1] != 2 * count or data.shape[0] < 100:
+        raise ValueError(f"{path}: expected {2 * count} columns and many rows")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-finite value")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time does not increase")
-    return time, data[:, 1], data[:, 3], data[:, 5]
+    return time, data[:, 1::2].T
+
+
+def read_waves(path):
+    """Time, rf_out, en and done from one wrdata file of three vectors."""
+    time, (rf_out, en, done) = read_vectors(path, 3)
+    return time, rf_out, en, done
 
 
 def envelope(time, signal, freq):

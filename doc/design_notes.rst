@@ -246,8 +246,8 @@ run to done, steps the pilot down by 20 dB at 650 ns, and reads the small-signal
 from the envelope between 670 and 700 ns. The comparator's trip point is taken from the search
 itself: each bit's pilot gain is read just before the comparator latches, and the trip lies
 between the highest gain that the comparator called low and the lowest that it called high.
-Each sample takes about 9 CPU minutes (700 ns of the whole netlist), not the 1 minute of the
-plan, because the 40 MHz search alone is 560 ns long.
+Each sample takes 6 to 8 CPU minutes in the CI run (700 ns of the whole netlist), not the 1
+minute of the plan, because the 40 MHz search alone is 560 ns long.
 
 Operating point of the powered-down chip under mismatch
    Four of the first ten fast_hot samples found no operating point at t = 0 with full supplies

@@ -111,10 +111,10 @@ Findings of the first review
        the whole netlist takes 3.5 to 5 minutes.
      - medium
      - Short benches for planted faults, CPU times recorded from a whole run.
-     - README records the run time of each bench from a whole CI run (22 minutes of wall time on
-       8 cores with both planted faults). The wake bench takes 17 to 20 minutes a corner. The
-       cal bench takes about 9 CPU minutes a sample, not 1, so its 30 samples are the largest part
-       of a CI run (see the README for the run that measured it).
+     - README records the run time of each bench from a whole CI run: 40 minutes of wall time on
+       8 cores with both planted faults. The wake bench takes 11 to 13 minutes a corner, and the
+       cal bench 6 to 8 CPU minutes a sample, not 1, so its 30 samples are 205 of the run's 276
+       CPU minutes. Open: on a 2-core machine the run would pass CI's time limit.
 
 Cases of the second review
 --------------------------

@@ -33,7 +33,8 @@ reason, and CI prints that list.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| main_tt, main: gain after wake and calibration at 4 GHz | 8 to 10 dB | 8.61 dB | 8.60 dB | 8.16 dB | met |
+| main_tt, main: gain after wake and calibration at 4 GHz (at the pilot) | 8 to 10 dB | 8.79 dB | 8.78 dB | 8.34 dB | met |
+| cal_gain: small-signal gain after calibration, 10 mismatch samples | 8 to 10 dB | 8.65 to 9.09 dB | 7.99 to 9.42 dB | 8.34 to 9.43 dB | open at slow_cold |
 | t_cal: enable to calibrated gain within 0.5 dB | at most 1 us | 0.34 us | 0.34 us | 0.39 us | met |
 | t_rewake: re-enable with a held code | at most 50 ns | 49.4 ns | 79.4 ns | 41.4 ns | open at slow_cold |
 | idd_on: enabled current, worst state | at most 40 mA | 31.0 mA | | | met (tt, as the row asks) |
@@ -47,32 +48,40 @@ reason, and CI prints that list.
 | input_rl, 2 to 12 GHz | at least 8 dB | 11.1 dB | not measured | not measured | open |
 | bias_loop: phase margin | at least 45 deg | not measured | 80.7 deg | not measured | open |
 | cell_bias_loop: phase margin | at least 45 deg | not measured | 59.0 deg | not measured | open |
-| cal_gain: gain after calibration under mismatch, 10 samples | 8 to 10 dB | 8.65 to 9.09 dB | 7.99 to 9.42 dB | 8.34 to 9.43 dB | open at slow_cold |
 | model_match | at most 0.5 dB | no model yet | | | open |
 
-Every figure in this table is from the CI run of `signoff run signoff/almgain.toml` (schematic, no
-layout). The ac sweep covers codes 0, 16 and 31 at vctrl 0 V and 2 V, and at slow_cold and
-fast_hot one of its operating points does not converge, so the sweep's figures are not measured
-there. An earlier run of the same supply deck gave 4.0, 2.3 and 7.9 uA for idd_off: the 150 ns
-window after en falls still holds some of the power-down decay. The disabled current counts the
-analog blocks only. The routed logic on standard-cell transistors draws a further 12.9 uA at tt
-and 17.4 uA at fast_hot with the clock running (`benches/logic_power.sp`, about 30 CPU minutes a
-corner, run from a private configuration), which breaks the limit and stands in the pending list.
+Every figure in this table is from one CI run of `signoff run signoff/almgain.toml` on a clean
+clone (schematic, no layout). The wake bench reads its gain at the -20 dBm pilot, and the cal bench
+reads the small-signal gain after the pilot steps down to -40 dBm. Both read the tone's amplitude
+by a least-squares fit to the simulator's own time points; the wake figures of earlier runs
+(8.61, 8.60 and 8.16 dB) came from an interpolated envelope that read about 0.18 dB low. The cal
+bench also prints each sample's code, its gain at code 16 before calibration and the comparator's
+trip point (see the design notes). The ac sweep covers codes 0, 16 and 31 at vctrl 0 V and 2 V,
+and at slow_cold and fast_hot one of its operating points does not converge, so the sweep's
+figures are not measured there. An earlier run of the same supply deck gave 4.0, 2.3 and 7.9 uA
+for idd_off: the 150 ns window after en falls still holds some of the power-down decay. The
+disabled current counts the analog blocks only. The routed logic on standard-cell transistors
+draws a further 12.9 uA at tt and 17.4 uA at fast_hot with the clock running
+(`benches/logic_power.sp`, about 30 CPU minutes a corner, run from a private configuration),
+which breaks the limit and stands in the pending list.
 
 Run times of the benches in that whole run (8 cores, one ngspice thread for each run, so each
 time is close to that run's CPU time):
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| wake | 16 min 37 s | 19 min 43 s | 17 min 25 s |
-| ac | 5 min 15 s | 12 min 5 s | 9 min 56 s |
-| supply | 6 min 51 s (and 6 min 26 s at 85 C) | 5 min 26 s at 85 C | 5 min 11 s at 85 C |
-| loop | 2 min 26 s | under 1 min | 2 min 22 s |
-| startup | 37 s | 35 s | 32 s |
-| logic | 1 s | | |
-| flow | 4 min 49 s | | |
+| cal, each of 10 samples | 5 min 46 s to 6 min 21 s | 7 min 17 s to 7 min 56 s | 5 min 51 s to 7 min 41 s |
+| wake | 10 min 44 s | 12 min 52 s | 11 min 6 s |
+| ac | 2 min 42 s | 6 min 41 s | 5 min 5 s |
+| supply | 3 min 32 s (and 3 min 19 s at 85 C) | 3 min 35 s at 85 C | 3 min 34 s at 85 C |
+| loop | 1 min 41 s | 10 s | 1 min 33 s |
+| startup | 22 s | 24 s | 23 s |
+| logic | under 1 s | | |
+| flow | 3 min 24 s | | |
 
-The whole run took 22 minutes of wall time, with the two planted faults (37 s).
+The cal bench's 30 samples take 205 of the run's 276 CPU minutes. The whole CI run took 40 minutes
+of wall time on 8 cores, with the two planted faults (26 s). On a 2-core machine the same run
+would take about two and a half hours, longer than CI allows.
 
 ## Getting started
 
