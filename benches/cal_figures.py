@@ -68,10 +68,14 @@ def mean_gain(centres, gain_db, start, stop):
 
 
 def trip_point(gains, kept):
-    """Middle of the tightest bracket of pilot gains that the comparator called low and high."""
+    """Middle of the tightest bracket of pilot gains that the comparator called low and high.
+
+    A search whose calls all went one way, or that called a higher gain low than a gain it called
+    high, brackets no trip point.
+    """
     low = [gain for gain, bit_kept in zip(gains, kept) if bit_kept]
     high = [gain for gain, bit_kept in zip(gains, kept) if not bit_kept]
-    if not low or not high:
+    if not low or not high or max(low) > min(high):
         return None
     return (max(low) + min(high)) / 2
 
@@ -123,7 +127,7 @@ def main():
         print(f"cal_figures: {error}", file=sys.stderr)
         return 1
     if "trip_db" not in values:
-        print("cal_figures: every decision went one way, so the trip point is not bracketed", file=sys.stderr)
+        print("cal_figures: the decisions bracket no trip point, so none is printed", file=sys.stderr)
     for name, value in values.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     return 0

@@ -194,7 +194,8 @@ Envelope read low between time points
    same cal bench sample at a 25 ps step read 0.1 dB lower again, which showed the cause. The
    envelope is now a least-squares fit of a sine, a cosine and an offset to the simulator's own
    points in each window of four periods, and both steps give the same gain within 0.003 dB
-   (tt, sample 1). Every gain figure of the wake bench before this change is about 0.18 dB low
+   (tt, sample 1). The 25 ps run was a hand-edited copy of the cal deck (``tran 25p 700n 0
+   25p``), not a committed target, and it ran no faster than the 20 ps deck. Every gain figure of the wake bench before this change is about 0.18 dB low
    (8.61 dB at tt became 8.79 dB from the same waveform).
 
 Greater-than in ngspice control
@@ -246,6 +247,8 @@ run to done, steps the pilot down by 20 dB at 650 ns, and reads the small-signal
 from the envelope between 670 and 700 ns. The comparator's trip point is taken from the search
 itself: each bit's pilot gain is read just before the comparator latches, and the trip lies
 between the highest gain that the comparator called low and the lowest that it called high.
+No trip point is printed when every call went one way or a higher gain was called low. In the
+CI run every bracketed sample's bracket was 0.12 to 0.16 dB wide, and none was inverted.
 Each sample takes 6 to 8 CPU minutes in the CI run (700 ns of the whole netlist), not the 1
 minute of the plan, because the 40 MHz search alone is 560 ns long.
 

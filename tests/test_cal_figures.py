@@ -72,6 +72,11 @@ def test_trip_bracket_in_both_orders():
     assert cal_figures.trip_point([10.0, 8.0, 8.5], [False, True, True]) == pytest.approx(9.25)
 
 
+def test_inverted_bracket_has_no_trip():
+    assert cal_figures.trip_point([9.2, 8.9], [True, False]) is None
+    assert cal_figures.trip_point([8.9, 9.2], [False, True]) is None
+
+
 def test_one_sided_search_has_no_trip():
     values = run(20.0, 9.0)
     assert values["code"] == 31

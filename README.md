@@ -50,8 +50,10 @@ reason, and CI prints that list.
 | cell_bias_loop: phase margin | at least 45 deg | not measured | 59.0 deg | not measured | open |
 | model_match | at most 0.5 dB | no model yet | | | open |
 
-Every figure in this table is from one CI run of `signoff run signoff/almgain.toml` on a clean
-clone (schematic, no layout). The wake bench reads its gain at the -20 dBm pilot, and the cal bench
+Every figure in this table is from the CI run of `signoff run signoff/almgain.toml` on a clean
+clone of the commit that added the cal bench's figures to the pending list (schematic, no layout).
+A second whole CI run on the next commit, which changed only documents and the measurement code's
+file reader, gave the same figures. The wake bench reads its gain at the -20 dBm pilot, and the cal bench
 reads the small-signal gain after the pilot steps down to -40 dBm. Both read the tone's amplitude
 by a least-squares fit to the simulator's own time points; the wake figures of earlier runs
 (8.61, 8.60 and 8.16 dB) came from an interpolated envelope that read about 0.18 dB low. The cal
