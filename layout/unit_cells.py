@@ -1,0 +1,231 @@
+# Unit cell layouts
+import os
+
+import pya
+
+DBU = 0.001
+LAYERS = {
+    "Metal1": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+    "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal2.text": (10, 25),
+    "Metal5": (67, 0), "TopMetal1": (126, 0),
+}
+
+# Sizes, equal to circuits/unit_cell_1.spice and circuits/unit_cell_2.spice
+CELLS = {
+    "unit_cell_1": {
+        "q1": 1, "q2": 4, "q3": 4, "q4": 4,
+        "rc1": ("4u", "2.6u"), "r1": ("2u", "4.2u"), "rb2": ("4u", "0.5u"), "re": ("10u", "0.5u"),
+        "cc1": ("20u", "20u"), "ce": ("8u", "8u"),
+    },
+    "unit_cell_2": {
+        "q1": 2, "q2": 8, "q3": 10, "q4": 10,
+        "rc1": ("4u", "1.2u"), "r1": ("4u", "4.4u"), "rb2": ("8u", "0.5u"), "re": ("20u", "0.5u"),
+        "cc1": ("25u", "25u"), "ce": ("8u", "8u"),
+    },
+}
+
+PITCH = 6.7          # steering units abut on their implant edges
+FINGER = 1.85        # npn13G2 emitter pitch inside one device
+BUS = 0.6            # steering buses on Metal2
+STUB = 0.5           # Metal1 risers from the device pins
+
+
+def um(text):
+    return float(text.rstrip("u"))
+
+
+class Drawing:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def layer(self, name):
+        number, datatype = LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def box(self, name, x1, y1, x2, y2):
+        self.cell.shapes(self.layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def place(self, device, params, x, y, rotation=0):
+        child = self.layout.create_cell(device, "SG13_dev", params)
+        trans = pya.DCplxTrans(1.0, rotation, False, x, y)
+        self.cell.insert(pya.DCellInstArray(child.cell_index(), trans))
+        return child
+
+    def via(self, x, y, bottom="Metal1", top="Metal2", columns=1, rows=1):
+        self.place("via_stack", {"b_layer": bottom, "t_layer": top, "vn_columns": columns, "vn_rows": rows,
+                                 "vt1_columns": 1, "vt1_rows": 1}, x, y)
+
+    def port(self, metal, name, x1, y1, x2, y2):
+        self.box(metal + ".pin", x1, y1, x2, y2)
+        text = pya.DText(name, pya.DTrans((x1 + x2) / 2, (y1 + y2) / 2))
+        self.cell.shapes(self.layer(metal + ".text")).insert(text)
+
+
+def steering_order(count3, count4):
+    """Common-centroid order of the Q3 and Q4 units on one row, mirrored about its centre."""
+    half3, half4 = count3 // 2, count4 // 2
+    left = []
+    for k in range(max(half3, half4)):
+        if k % 2 == 0:
+            left += ["q4"] * (k < half4) + ["q3"] * (k < half3)
+        else:
+            left += ["q3"] * (k < half3) + ["q4"] * (k < half4)
+    return left + left[::-1]
+
+
+def npn_pins(x, y, fingers, mirror=False):
+    """Pin strips of an npn13G2 placed at (x, y), as (x1, x2, y1, y2) boxes."""
+    span = (fingers - 1) * FINGER
+    top = 1.25 if fingers == 1 else 1.46
+    sign = -1 if mirror else 1
+    collector = (x - 0.925, x + span + 0.925, y + sign * 1.02, y + sign * top)
+    base = (x - 0.975, x + span + 0.975, y - sign * 1.02, y - sign * 1.26)
+    emitter = (x - 0.745, x + span + 0.745, y - 0.78, y + 0.77)
+    return collector, base, emitter
+
+
+def capacitor(d, size, x_stack, y_stack, bottom, ground, right):
+    """cap_cmim with its top plate through a stack at (x_stack, y_stack) and its bottom plate to ground."""
+    width, length = um(size[0]), um(size[1])
+    x = x_stack - 1.6 - width if right else x_stack + 1.6
+    y = max(ground + 1.0, y_stack - length / 2)
+    d.place("cmim", {"w": size[0], "l": size[1]}, x, y)
+    d.place("via_stack", {"b_layer": bottom, "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
+                          "vt1_columns": 2, "vt1_rows": 2}, x_stack, y_stack)
+    if right:
+        d.box("TopMetal1", x + width - 1.0, y_stack - 1.05, x_stack, y_stack + 1.05)
+    else:
+        d.box("TopMetal1", x_stack, y_stack - 1.05, x + 1.0, y_stack + 1.05)
+    d.box("Metal5", x - 0.6, ground - 1.6, x + width + 0.6, y)
+    for k in range(int(width / 2.0)):
+        d.place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2,
+                              "vt1_columns": 1, "vt1_rows": 1}, x + 1.0 + 2.0 * k, ground - 0.8)
+    return x
+
+
+def draw(layout, name, size):
+    cell = layout.create_cell(name)
+    d = Drawing(layout, cell)
+    order = steering_order(size["q3"], size["q4"])
+    count = len(order)
+    centre = (count - 1) * PITCH / 2
+    right = (count - 1) * PITCH + 0.6
+
+    # Steering row, shared emitter strap on Metal2
+    bus = {"out": 5.0, "q4c": 6.6, "vsteer_p": -5.0, "vsteer_n": -6.6}
+    for k, kind in enumerate(order):
+        x = k * PITCH
+        d.place("npn13G2", {"Nx": 1}, x, 0)
+        top = bus["out"] if kind == "q3" else bus["q4c"]
+        bottom = bus["vsteer_p"] if kind == "q3" else bus["vsteer_n"]
+        d.box("Metal1", x - STUB / 2, 1.0, x + STUB / 2, top + 0.31)
+        d.via(x, top)
+        d.box("Metal1", x - STUB / 2, -1.0, x + STUB / 2, bottom - 0.31)
+        d.via(x, bottom)
+    d.box("Metal2", -0.745, -0.4, (count - 1) * PITCH + 0.745, 0.4)
+    for net, y in bus.items():
+        d.box("Metal2", -0.6, y - BUS / 2, right, y + BUS / 2)
+
+    # Q2 under the row centre, collector riser to the strap
+    y2 = -12.0
+    x2 = centre - (size["q2"] - 1) * FINGER / 2
+    d.place("npn13G2", {"Nx": size["q2"]}, x2, y2)
+    _, base2, emitter2 = npn_pins(x2, y2, size["q2"])
+    d.box("Metal1", centre - STUB / 2, y2 + 1.1, centre + STUB / 2, 0.3)
+    d.via(centre, 0)
+
+    # Vertical resistors under Q1 and Q2 share one top line
+    lengths = [um(size[key][1]) for key in ("rc1", "r1", "re")]
+    rb2_width = um(size["rb2"][0])
+    top_edge = min(y2 - 3.78, y2 - 1.14 - rb2_width / 2 - 0.2) - 0.8
+    lowest = top_edge - 1.22 - max(lengths)
+    ground = lowest - 0.6
+
+    def resistor(key, x):
+        width, length = um(size[key][0]), um(size[key][1])
+        y = top_edge - 0.61 - length
+        d.place("rppd", {"w": size[key][0], "l": size[key][1]}, x, y)
+        return (x + 0.02, x + width - 0.02, y + length + 0.13, y + length + 0.43), \
+               (x + 0.02, x + width - 0.02, y - 0.43, y - 0.13)
+
+    # Re under Q2, top pin to the emitter on Metal2
+    re_width = um(size["re"][0])
+    re_top, re_bottom = resistor("re", centre - re_width / 2)
+    d.box("Metal2", max(emitter2[0], re_top[0]), re_top[2], min(emitter2[1], re_top[1]), emitter2[3])
+    for k in range(int((min(emitter2[1], re_top[1]) - max(emitter2[0], re_top[0]) - 0.2) / 0.8) + 1):
+        d.via(max(emitter2[0], re_top[0]) + 0.45 + 0.8 * k, (re_top[2] + re_top[3]) / 2)
+    d.box("Metal1", re_bottom[0], ground, re_bottom[1], re_bottom[3])
+
+    # Q1 mirrored so that its base faces up, left of Q2
+    rb2_length = um(size["rb2"][1])
+    xr = x2 - 3.35 - 0.4 - 0.61
+    yr = y2 - 1.14 - rb2_width / 2
+    d.place("rppd", {"w": size["rb2"][0], "l": size["rb2"][1]}, xr, yr, 90)
+    span1 = (size["q1"] - 1) * FINGER
+    x1 = xr - rb2_length - 0.61 - 0.4 - 3.35 - span1
+    child = layout.create_cell("npn13G2", "SG13_dev", {"Nx": size["q1"]})
+    cell.insert(pya.DCellInstArray(child.cell_index(), pya.DCplxTrans(1.0, 0, True, x1, y2)))
+    collector1, base1, emitter1 = npn_pins(x1, y2, size["q1"], mirror=True)
+
+    # Rb2 from the Q1 emitter to the Q2 base
+    d.box("Metal1", xr + 0.13, base2[3], base2[0] + 0.3, base2[2])
+    d.box("Metal2", emitter1[0], y2 - 0.3, xr - rb2_length - 0.13, y2 + 0.3)
+    d.via(xr - rb2_length - 0.28, y2)
+
+    # Rc1 and R1 under Q1
+    rc1_width, r1_width = um(size["rc1"][0]), um(size["r1"][0])
+    x_rc1 = x1 + span1 / 2 - (rc1_width + r1_width + 1.0) / 2
+    rc1_top, rc1_bottom = resistor("rc1", x_rc1)
+    r1_top, r1_bottom = resistor("r1", x_rc1 + rc1_width + 1.0)
+    d.box("Metal1", rc1_top[0], rc1_top[2], rc1_top[1], collector1[2])
+    d.box("Metal2", r1_top[0], r1_top[2], r1_top[1], emitter1[3])
+    d.via((r1_top[0] + r1_top[1]) / 2, (r1_top[2] + r1_top[3]) / 2)
+    d.box("Metal1", r1_bottom[0], ground, r1_bottom[1], r1_bottom[3])
+
+    # Ground bus on Metal1 with substrate ties, vcc bus on Metal2 over it
+    left = min(x_rc1 - 4.0, -2.6)
+    far_left = left - 3.1 - um(size["cc1"][0]) - 1.0
+    d.box("Metal1", far_left, ground - 1.6, right, ground)
+    x = far_left + 0.5
+    while x < right - 1.0:
+        d.place("ptap1", {}, x, ground - 1.3)
+        x += 3.0
+    d.box("Metal2", left, ground - 1.6, rc1_bottom[0] + 0.6, ground - 0.9)
+    d.box("Metal2", rc1_bottom[0], ground - 0.9, rc1_bottom[0] + 0.6, rc1_bottom[3])
+    d.via(rc1_bottom[0] + 0.35, (rc1_bottom[2] + rc1_bottom[3]) / 2)
+    d.box("Metal2", left, ground - 1.6, left + 1.0, bus["q4c"] + BUS / 2)
+    d.box("Metal2", left, bus["q4c"] - BUS / 2, right, bus["q4c"] + BUS / 2)
+
+    # Ce right of Q2, Cc1 left of the vcc riser
+    re_level = (re_top[2] + re_top[3]) / 2
+    x_ce = max(x2 + (size["q2"] - 1) * FINGER + 3.35, re_top[1] + 0.2) + 3.0
+    d.box("Metal2", min(emitter2[1], re_top[1]) - 0.6, re_level - 0.3, x_ce, re_level + 0.3)
+    capacitor(d, size["ce"], x_ce, re_level, "Metal2", ground, right=False)
+    x_cc1 = left - 1.5
+    d.box("Metal1", x_cc1, collector1[2], collector1[0] + 0.3, collector1[3])
+    capacitor(d, size["cc1"], x_cc1, (collector1[2] + collector1[3]) / 2, "Metal1", ground, right=True)
+
+    # Ports
+    for net in ("out", "vsteer_p", "vsteer_n"):
+        d.port("Metal2", net, right - 1.0, bus[net] - BUS / 2, right, bus[net] + BUS / 2)
+    d.port("Metal2", "vcc", right - 1.0, bus["q4c"] - BUS / 2, right, bus["q4c"] + BUS / 2)
+    d.port("Metal1", "gnd", right - 1.0, ground - 0.8, right, ground)
+    d.port("Metal1", "in", base1[0], base1[3], base1[1], base1[2])
+    return cell
+
+
+def main():
+    out = os.environ.get("OUT", "build/gds")
+    os.makedirs(out, exist_ok=True)
+    for name, size in CELLS.items():
+        layout = pya.Layout()
+        layout.dbu = DBU
+        layout.technology_name = "sg13g2"
+        cell = draw(layout, name, size)
+        path = os.path.join(out, name + ".gds")
+        layout.write(path)
+        print(f"layout: wrote {path}, {cell.dbbox().width():.1f} x {cell.dbbox().height():.1f} um")
+
+
+main()
