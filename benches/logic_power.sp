@@ -1,4 +1,6 @@
 cal_logic_gates supply current, disabled with the clock running and during a search
+.include sg13g2_stdcell.spice
+.include circuits/cal_logic_gates.spice
 
 * supplies
 * The loads get their own supplies so that Vddd carries the logic alone.

@@ -15,12 +15,12 @@ CELLS = {
     "unit_cell_1": {
         "q1": 1, "q2": 4, "q3": 4, "q4": 4,
         "rc1": ("4u", "2.6u"), "r1": ("2u", "4.2u"), "rb2": ("4u", "0.5u"), "re": ("10u", "0.5u"),
-        "cc1": ("20u", "20u"), "ce": ("8u", "8u"),
+        "cc1": ("20u", "20u"), "ce": ("8u", "8u"), "rq4": ("4u", "1.5u"), "cq4": ("26u", "26u"),
     },
     "unit_cell_2": {
         "q1": 2, "q2": 8, "q3": 10, "q4": 10,
         "rc1": ("4u", "1.2u"), "r1": ("4u", "4.4u"), "rb2": ("8u", "0.5u"), "re": ("20u", "0.5u"),
-        "cc1": ("25u", "25u"), "ce": ("8u", "8u"),
+        "cc1": ("25u", "25u"), "ce": ("8u", "8u"), "rq4": ("10u", "1.5u"), "cq4": ("40u", "40u"),
     },
 }
 
@@ -194,8 +194,33 @@ def draw(layout, name, size):
     d.box("Metal2", left, ground - 1.6, rc1_bottom[0] + 0.6, ground - 0.9)
     d.box("Metal2", rc1_bottom[0], ground - 0.9, rc1_bottom[0] + 0.6, rc1_bottom[3])
     d.via(rc1_bottom[0] + 0.35, (rc1_bottom[2] + rc1_bottom[3]) / 2)
-    d.box("Metal2", left, ground - 1.6, left + 1.0, bus["q4c"] + BUS / 2)
-    d.box("Metal2", left, bus["q4c"] - BUS / 2, right, bus["q4c"] + BUS / 2)
+    # Rq4 above the bypass bus, its top pin on the vcc line
+    rq4_width, rq4_length = um(size["rq4"][0]), um(size["rq4"][1])
+    y_rq4 = bus["q4c"] + BUS / 2 + 0.8
+    d.place("rppd", {"w": size["rq4"][0], "l": size["rq4"][1]}, 0, y_rq4)
+    d.box("Metal2", 0.02, bus["q4c"], rq4_width - 0.02, y_rq4 - 0.13)
+    y_vcc = y_rq4 + rq4_length + 0.28
+    d.box("Metal2", 0.02, y_vcc - 0.3, rq4_width - 0.02, y_vcc + 0.3)
+    for k in range(int((rq4_width - 0.2) / 0.8) + 1):
+        d.via(0.45 + 0.8 * k, y_rq4 - 0.28)
+        d.via(0.45 + 0.8 * k, y_vcc)
+    d.box("Metal2", left, ground - 1.6, left + 1.0, y_vcc + 0.3)
+    d.box("Metal2", left, y_vcc - 0.3, rq4_width - 0.02, y_vcc + 0.3)
+
+    # Cq4 over the row's right half, bottom plate down the right edge to ground
+    cq4_width, cq4_length = um(size["cq4"][0]), um(size["cq4"][1])
+    x_stack = rq4_width + 2.0
+    x_cq4 = max(x_stack - 1.0, right - cq4_width)
+    y_cq4 = y_vcc + 1.6
+    d.place("cmim", {"w": size["cq4"][0], "l": size["cq4"][1]}, x_cq4, y_cq4)
+    d.place("via_stack", {"b_layer": "Metal2", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
+                          "vt1_columns": 2, "vt1_rows": 2}, x_stack, bus["q4c"])
+    d.box("TopMetal1", x_stack - 1.05, bus["q4c"] - 1.05, max(x_stack + 1.05, x_cq4 + 2.0), y_cq4 + 2.0)
+    edge = x_cq4 + cq4_width + 0.6
+    d.box("Metal5", edge - 2.0, ground - 1.6, edge, y_cq4)
+    d.place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5", "vn_columns": 2, "vn_rows": 2,
+                          "vt1_columns": 1, "vt1_rows": 1}, edge - 1.0, ground - 0.8)
+    d.box("Metal1", right, ground - 1.6, edge, ground)
 
     # Ce right of Q2, Cc1 left of the vcc riser
     re_level = (re_top[2] + re_top[3]) / 2
@@ -209,7 +234,7 @@ def draw(layout, name, size):
     # Ports
     for net in ("out", "vsteer_p", "vsteer_n"):
         d.port("Metal2", net, right - 1.0, bus[net] - BUS / 2, right, bus[net] + BUS / 2)
-    d.port("Metal2", "vcc", right - 1.0, bus["q4c"] - BUS / 2, right, bus["q4c"] + BUS / 2)
+    d.port("Metal2", "vcc", left, y_vcc - 0.3, left + 1.0, y_vcc + 0.3)
     d.port("Metal1", "gnd", right - 1.0, ground - 0.8, right, ground)
     d.port("Metal1", "in", base1[0], base1[3], base1[1], base1[2])
     return cell
