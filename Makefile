@@ -2,14 +2,14 @@
 
 CONFIG ?= signoff/almgain.toml
 CORNER ?= tt
-BENCHES := cal ac wake supply startup loop logic flow
-BLOCK_BENCHES := converter detector logic_power unit_cell_1 unit_cell_2
+BENCHES := cal ac wake headroom supply startup loop logic flow
+BLOCK_BENCHES := converter detector noise selfheat logic_power unit_cell_1 unit_cell_2
 CROSSING_BENCHES := startup loop supply converter detector unit_cell_1 unit_cell_2
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,passive_slow,passive_fast
 JOBS ?= 2
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl layout test signoff pending crossings clean $(BENCHES) $(BLOCK_BENCHES)
+.PHONY: all setup rtl layout layout-png test signoff pending crossings clean $(BENCHES) $(BLOCK_BENCHES)
 
 all: rtl layout
 
@@ -28,12 +28,20 @@ build/rtl/cal_logic_cosim.vvp: rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ -s cal_logic_cosim rtl/cal_logic_cosim.sv rtl/cal_logic.sv
 
-# Draw the unit cells into build/gds
-layout: build/gds/unit_cell_1.gds
+# Draw the unit cells into build/gds, with their schematics less the estimated wire loads for LVS
+layout: build/gds/unit_cell_1.gds build/schematic/unit_cell_1.spice build/schematic/unit_cell_2.spice
 
 build/gds/unit_cell_1.gds: layout/unit_cells.py
 	mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/unit_cells.py
+
+# Redraw the layout pictures in doc/
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/plot_layouts.py
+
+build/schematic/%.spice: circuits/%.spice
+	mkdir -p build/schematic
+	grep -v cparasitic $< > $@
 
 # Run the measurement-code tests
 test: setup rtl

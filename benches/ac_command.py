@@ -1,33 +1,97 @@
 #!/usr/bin/env python3
-"""Small-signal sweep of the whole chip from its settled operating point."""
+"""Small-signal sweep of the whole chip, one settled operating point per gain state."""
+import concurrent.futures
 import os
+import re
 import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import settle  # noqa: E402
 
+VCTRL = [0.25 * step for step in range(9)]
+PROBES = {"q2_cell1": [f"q.xa.x1.xq2{unit}.qnpn13g2" for unit in "abcd"],
+          "q2_cell2": [f"q.xa.x2.xq2{unit}.qnpn13g2" for unit in "abcdefgh"],
+          "q3_cell1": ["q.xa.x1.xq3a.qnpn13g2"], "q4_cell1": ["q.xa.x1.xq4a.qnpn13g2"]}
+BIAS_SPREAD = 0.02
+WORKERS = 2
+PROBE_LINE = re.compile(r"^@(\S+)\[ic\]\s*=\s*(\S+)", re.M)
+
+
+def ac_states():
+    """Codes 0, 16 and 31, each swept in vctrl, ordered so that every state starts from its neighbour."""
+    up = VCTRL
+    down = list(reversed(VCTRL))
+    return [(0, v, 0, 1) for v in up] + [(16, v, 0, 1) for v in down] + [(31, v, 0, 1) for v in up]
+
+
+def read_probes(log):
+    """Collector current of each probed group at the operating point of one state."""
+    found = {name.lower(): float(value) for name, value in PROBE_LINE.findall(log)}
+    try:
+        return {key: sum(found[device] for device in devices) for key, devices in PROBES.items()}
+    except KeyError as error:
+        raise RuntimeError(f"no operating-point current for {error}") from error
+
+
+def check_bias(currents):
+    """The replica loops set the cell currents, so no gain state may move them."""
+    for key in ("q2_cell1", "q2_cell2"):
+        values = [probe[key] for probe in currents]
+        middle = sorted(values)[len(values) // 2]
+        worst = max(abs(value / middle - 1) for value in values)
+        if middle <= 0 or worst > BIAS_SPREAD:
+            raise RuntimeError(f"{key} current moves {100 * worst:.1f}% over the gain states")
+
 
 def main():
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    stdcells = settle.stdcell_netlist()
     settle.write_spiceinit(folder, root)
+    states = ac_states()
     try:
-        print("ac: waking the core to its operating point", file=sys.stderr)
-        with open(os.path.join(root, "benches", "settle_core.sp")) as handle:
-            deck = handle.read().format(header=header, netlist=netlist, stdcells=settle.stdcell_netlist(), code=16)
-        with open(os.path.join(folder, "settle.sp"), "w") as handle:
-            handle.write(deck)
-        settle.run_ngspice(folder, "settle.sp", "settle.log")
-        with open(os.path.join(folder, "nodeset.inc"), "w") as handle:
-            handle.write(settle.nodeset_lines(settle.read_last_point(os.path.join(folder, "settle.raw"))))
-        print("ac: sweeping codes and control voltage", file=sys.stderr)
+        # Wake the core once for each code and step vctrl alone, because a re-wake of the PTAT core
+        # to change the code stalled the transient at fast_hot (timestep too small in its Q1).
+        settled = []
+        for code in sorted({state[0] for state in states}):
+            group = [state for state in states if state[0] == code]
+            print(f"ac: waking the core at code {code} and stepping through {len(group)} states", file=sys.stderr)
+            settled += settle.settle(folder, root, header, netlist, group, log=f"settle_{code}.log")
         with open(os.path.join(root, "benches", "ac_sweep.sp")) as handle:
-            deck = handle.read().format(header=header, netlist=netlist, stdcells=settle.stdcell_netlist(), nodeset="nodeset.inc")
-        with open(os.path.join(folder, "ac.sp"), "w") as handle:
-            handle.write(deck)
-        settle.run_ngspice(folder, "ac.sp", "ac.log")
+            template = handle.read()
+        probes = " ".join(f"@{device}[ic]" for devices in PROBES.values() for device in devices)
+
+        def run_state(state, voltages):
+            code, vctrl = state[0], state[1]
+            name = f"{code}_{vctrl:g}"
+            with open(os.path.join(folder, f"nodeset_{name}.inc"), "w") as handle:
+                handle.write(settle.nodeset_lines(voltages))
+
+            def deck_for(options, control):
+                return template.format(header=header, netlist=netlist, stdcells=stdcells, nodeset=f"nodeset_{name}.inc",
+                                       code=code, vc=f"{vctrl:g}", ac_file=f"ac_{name}.txt", probes=probes,
+                                       op_options=options, op_control=control)
+
+            log, method = settle.run_operating_point(folder, f"ac_{name}", deck_for)
+            print(f"ac: code {code}, vctrl {vctrl:g} V: operating point by method {method}", file=sys.stderr)
+            return read_probes(log), method
+
+        # Run two states at a time, each in its own single-threaded ngspice, because a state whose
+        # Newton loops can take minutes before a later option set converges.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            results = list(pool.map(run_state, states, settled))
+        currents = []
+        for index, (state, (probe, method)) in enumerate(zip(states, results)):
+            currents.append(probe)
+            share = probe["q3_cell1"] / (probe["q3_cell1"] + probe["q4_cell1"])
+            print(f"ac: state {index + 1} of {len(states)}, code {state[0]}, vctrl {state[1]:g} V: Q2 "
+                  f"{1e3 * probe['q2_cell1']:.3f} and {1e3 * probe['q2_cell2']:.3f} mA, cell 1 steers {share:.3f} "
+                  f"to Q3 (method {method})", file=sys.stderr)
+        check_bias(currents)
+        children = os.times()
+        print(f"ac: ngspice used {children.children_user + children.children_system:.0f} s of CPU", file=sys.stderr)
     except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"ac: {error}", file=sys.stderr)
         return 1

@@ -64,6 +64,10 @@ def load(folder):
 def figures(sweeps):
     """Flatness, control range at 8 GHz and input return loss, each worst over codes."""
     codes = sorted({code for code, _ in sweeps})
+    grid = sorted(v for c, v in sweeps if c == codes[0])
+    for code in codes:
+        if sorted(v for c, v in sweeps if c == code) != grid:
+            raise ValueError(f"code {code} lacks some of the control voltages of code {codes[0]}")
     result = {}
     flat, ranges, gains = [], [], {}
     for code in codes:

@@ -1,11 +1,9 @@
-almgain small-signal sweep over trim code and control voltage
-* Codes 0, 16 and 31 at vctrl 0 V and 2 V: at slow_cold each operating point takes minutes of
-* source stepping, so the sweep is kept to the states that bound flatness, range and match.
+almgain small-signal response in one gain state
 .include {header}
 .include {netlist}
 .include {stdcells}
 .include {nodeset}
-.param code=16 vc=0
+.param code={code} vc={vc}
 
 * supplies
 VCC vcc 0 {{vdd}}
@@ -43,25 +41,18 @@ Rload rf_out 0 50
 XA rf_in rf_out vctrl en clk cal code4 code3 code2 code1 code0 cmp vcc vddd 0 almgain_core
 XCcmp cmp 0 cparasitic c=5f
 
-
-* The detector's inner nodes float while cal is low: a larger gmin and a 10 Gohm shunt on every
-* node let Newton start from the settled nodeset without moving the operating point.
-.option gmin=1e-10 rshunt=1e10 gminsteps=0
+* The detector's inner nodes float while cal is low, so a larger gmin and a 10 Gohm shunt go on
+* every node.
+.option {op_options}
 
 .control
 set num_threads=1
 save rf_in rf_out
-foreach cd 0 16 31
-  alterparam code = $cd
-  foreach v 0 2.0
-    alterparam vc = $v
-    reset
-    ac lin 191 1g 20g
-    let s21 = db(2*v(rf_out))
-    let s11 = db(2*v(rf_in)-1)
-    wrdata ac_{{$cd}}_{{$v}}.txt s21 s11
-    destroy all
-  end
-end
+{op_control}
+ac lin 191 1g 20g
+print {probes}
+let s21 = db(2*v(rf_out))
+let s11 = db(2*v(rf_in)-1)
+wrdata {ac_file} s21 s11
 .endc
 .end

@@ -49,8 +49,8 @@ XC0 code0 0 cparasitic c=10f
 
 .control
 set num_threads=1
-save rf_out en done code4 code3 code2 code1 code0
+save rf_out en done code4 code3 code2 code1 code0 rf_in
 tran 20p 700n 0 20p
-wrdata cal.txt rf_out en done code4 code3 code2 code1 code0
+wrdata cal.txt rf_out en done code4 code3 code2 code1 code0 rf_in
 .endc
 .end

@@ -16,9 +16,9 @@ GLITCH = 5e-9
 
 
 def read_waves(path):
-    """Time, rf_out, en, done and the five code bits (top bit first) from one wrdata file."""
-    time, vectors = read_vectors(path, 3 + BITS)
-    return time, vectors[0], vectors[1], vectors[2], vectors[3:]
+    """Time, rf_out, en, done, the five code bits (top bit first) and rf_in from one wrdata file."""
+    time, vectors = read_vectors(path, 4 + BITS)
+    return time, vectors[0], vectors[1], vectors[2], vectors[3:3 + BITS], vectors[3 + BITS]
 
 
 def decode(bits, threshold):
@@ -80,8 +80,12 @@ def trip_point(gains, kept):
     return (max(low) + min(high)) / 2
 
 
-def figures(time, rf_out, en, done, bits, pilot_vpk, probe_vpk, step, freq, vddd):
-    """Small-signal gain after calibration, code, gain at code 16 and trip point."""
+def figures(time, rf_out, en, done, bits, pilot_vpk, probe_vpk, step, freq, vddd, rf_in=None):
+    """Small-signal gain after calibration, code, gain at code 16 and trip point.
+
+    With rf_in, the trip point is also given as the detector's own ratio of rf_out to rf_in, and
+    the input's share of the gain, 20 log10 |1 + Gamma_in|, at the pilot.
+    """
     rises = edges(time, en, vddd / 2, rising=True)
     if len(rises) != 1:
         raise ValueError("en must rise exactly once")
@@ -108,6 +112,16 @@ def figures(time, rf_out, en, done, bits, pilot_vpk, probe_vpk, step, freq, vddd
     trip = trip_point(pilot_gains, kept)
     if trip is not None:
         values["trip_db"] = trip
+
+    # Split the trip point into the detector's ratio and the input match
+    if rf_in is not None:
+        _, amplitude_in = envelope(time, rf_in, freq)
+        match_db = 20 * np.log10(np.maximum(2 * amplitude_in / source, 1e-12))
+        pilot_match = [mean_gain(centres, match_db, t - LATCH_LEAD - SETTLED, t - LATCH_LEAD) for t in decided]
+        ratio_trip = trip_point([g - m for g, m in zip(pilot_gains, pilot_match)], kept)
+        values["match_db"] = float(np.mean(pilot_match))
+        if ratio_trip is not None:
+            values["trip_ratio_db"] = ratio_trip
     return values
 
 
@@ -122,7 +136,9 @@ def main():
     args = parser.parse_args()
     print(f"cal_figures: reading {args.file}", file=sys.stderr)
     try:
-        values = figures(*read_waves(args.file), args.pilot_vpk, args.probe_vpk, args.step, args.freq, args.vddd)
+        time, rf_out, en, done, bits, rf_in = read_waves(args.file)
+        values = figures(time, rf_out, en, done, bits, args.pilot_vpk, args.probe_vpk, args.step, args.freq,
+                         args.vddd, rf_in)
     except (OSError, ValueError, IndexError) as error:
         print(f"cal_figures: {error}", file=sys.stderr)
         return 1

@@ -13,7 +13,9 @@ VDDD vddd_cmp 0 {vddd}
 VDDB vddd 0 {vddd}
 
 * PTAT bias currents through a PMOS mirror
-Bref pref 0 I=20u*(temper+273.15)/300.15
+* The reference follows the rppd corner as bias_ptat's Delta-Vbe over rppd does, so that the
+* detector's own resistor ratios see the current they see in the chip.
+Bref pref 0 I=20u*(temper+273.15)/300.15*260/{rsh_rppd}
 XMref pref pref vcc vcc sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMdet ib_det pref vcc vcc sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMcmp ib_cmp pref vcc vcc sg13_hv_pmos w=4u l=2u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -39,10 +41,11 @@ Rin rf_in_s rf_in 50
 Rterm rf_in 0 50
 
 * Amplifier output, Thevenin 25 ohm into 50 ohm
-* Gain in dB on node gain: 11 through the wake, then one step a cycle after each rising edge
-Vseq gain_seq 0 PWL(0 11 175.1n 11 175.3n 7 200.1n 7 200.3n 8 225.1n 8 225.3n 8.5
-+ 250.1n 8.5 250.3n 8.83 275.1n 8.83 275.3n 9.2 300.1n 9.2 300.3n 9.5
-+ 325.1n 9.5 325.3n 9.17 350.1n 9.17 350.3n 10 375.1n 10 375.3n 11)
+* Gain in dB on node gain: 11 through the wake, then one step a cycle after each rising edge.
+* The steps straddle 9.1 dB, because the taps put the trip 0.09 dB above 9 dB.
+Vseq gain_seq 0 PWL(0 11.1 175.1n 11.1 175.3n 7.1 200.1n 7.1 200.3n 8.1 225.1n 8.1 225.3n 8.6
++ 250.1n 8.6 250.3n 8.93 275.1n 8.93 275.3n 9.3 300.1n 9.3 300.3n 9.6
++ 325.1n 9.6 325.3n 9.27 350.1n 9.27 350.3n 10.1 375.1n 10.1 375.3n 11.1)
 Bgain gain 0 V=({mode} > 0.5) ? v(gain_seq) : {gtest}
 Bout rf_out_s 0 V=1.5*{ain}*pow(10, v(gain)/20)*sin(2*pi*{frf}*time)
 Rout rf_out_s rf_out 25
@@ -58,7 +61,7 @@ set num_threads=1
 save v(det_a) v(det_b) v(cmp) i(VDET) i(VDDD)
 setplot const
 let bad = 0
-let trip_est = 9
+let trip_est = 9.1
 let trip_20 = -1
 let trip_30 = -1
 let level = 0
@@ -96,8 +99,8 @@ end
 * Read each decision just before the next rising edge
 let errors = 0
 let k = 0
-compose gains values 7 8 8.5 8.83 9.2 9.5 9.17 10 11
-foreach name 7 8 8p5 8p83 9p2 9p5 9p17 10 11
+compose gains values 7.1 8.1 8.6 8.93 9.3 9.6 9.27 10.1 11.1
+foreach name 7p1 8p1 8p6 8p93 9p3 9p6 9p27 10p1 11p1
   let tsample = 199n + 25n*k
   let c = -1
   meas tran c find v(cmp) at=$&tsample
@@ -106,7 +109,7 @@ foreach name 7 8 8p5 8p83 9p2 9p5 9p17 10 11
   end
   let decision = c gt 0.6
   echo "cmp_$name = $&decision"
-  let expected = gains[k] gt 9
+  let expected = gains[k] gt 9.1
   if decision ne expected
     let errors = errors + 1
   end
@@ -117,41 +120,41 @@ if bad eq 0
 end
 
 * Settled levels and slope
-let d85 = -9
-let d883 = -9
-let d92 = -9
-let d95 = -9
+let d86 = -9
+let d893 = -9
+let d93 = -9
+let d96 = -9
 let d11 = -9
-let b85 = -9
-let b883 = -9
-let b95 = -9
-let b917 = -9
-let a95 = -9
-meas tran d85 avg diff from=245n to=249n
-meas tran d883 avg diff from=270n to=274n
-meas tran d92 avg diff from=295n to=299n
-meas tran d95 avg diff from=320n to=324n
+let b86 = -9
+let b893 = -9
+let b96 = -9
+let b927 = -9
+let a96 = -9
+meas tran d86 avg diff from=245n to=249n
+meas tran d893 avg diff from=270n to=274n
+meas tran d93 avg diff from=295n to=299n
+meas tran d96 avg diff from=320n to=324n
 meas tran d11 avg diff from=395n to=399n
-meas tran b85 avg v(det_b) from=245n to=249n
-meas tran b883 avg v(det_b) from=270n to=274n
-meas tran b95 avg v(det_b) from=320n to=324n
-meas tran b917 avg v(det_b) from=345n to=349n
-meas tran a95 avg v(det_a) from=320n to=324n
-let levels_ok = b85 gt 0 & b883 gt 0 & b95 gt 0 & b917 gt 0 & a95 gt 0 & d85 gt -9 & d883 gt -9 & d92 gt -9 & d95 gt -9 & d11 gt -9
-let slope = (d95 - d85)*1e3
-let slope_b = (b95 - b85)*1e3
-let det_cm = a95
-let trip_est = 8.83 + 0.37*(0 - d883)/(d92 - d883)
+meas tran b86 avg v(det_b) from=245n to=249n
+meas tran b893 avg v(det_b) from=270n to=274n
+meas tran b96 avg v(det_b) from=320n to=324n
+meas tran b927 avg v(det_b) from=345n to=349n
+meas tran a96 avg v(det_a) from=320n to=324n
+let levels_ok = b86 gt 0 & b893 gt 0 & b96 gt 0 & b927 gt 0 & a96 gt 0 & d86 gt -9 & d893 gt -9 & d93 gt -9 & d96 gt -9 & d11 gt -9
+let slope = (d96 - d86)*1e3
+let slope_b = (b96 - b86)*1e3
+let det_cm = a96
+let trip_est = 8.93 + 0.37*(0 - d893)/(d93 - d893)
 if levels_ok & slope gt 0 & slope_b gt 0
   echo "slope_mv_db = $&slope"
   echo "det_cm = $&det_cm"
   echo "trip_det_db = $&trip_est"
 else
-  let trip_est = 9
+  let trip_est = 9.1
   let bad = bad + 1
 end
 if bad gt 0
-  let trip_est = 9
+  let trip_est = 9.1
 end
 
 * Wake from a cold detector, 150 ns after cal
@@ -163,13 +166,13 @@ if bad eq 0 & d175 gt -9
 end
 
 * Settling after 0.33 dB steps down and up, on det_b and on det_b - det_a
-meas tran d917 avg diff from=345n to=349n
+meas tran d927 avg diff from=345n to=349n
 let tol = 0.05*slope*1e-3
 let tol_b = 0.05*slope_b*1e-3
-let level_dn = d917 + tol
-let level_up = d883 - tol
-let level_dn_b = b917 + tol_b
-let level_up_b = b883 - tol_b
+let level_dn = d927 + tol
+let level_up = d893 - tol
+let level_dn_b = b927 + tol_b
+let level_up_b = b893 - tol_b
 let t_dn = -1
 let t_up = -1
 let t_dn_b = -1

@@ -15,18 +15,18 @@ Ibpi_i 0 xbpi.g dc 0 ac 1
 
 * Load each copy like the startup bench
 Vbp_net bp_net 0 1.3
-XQbpv1 bpv_cell1 bpv_cell1 0 0 npn13G2 Nx=1
-XQbpv2 bpv_cell2 bpv_cell2 0 0 npn13G2 Nx=1
-XQbpv3 bpv_conv bpv_conv 0 0 npn13G2 Nx=1
-XQbpv4 bpv_dac bpv_dac 0 0 npn13G2 Nx=1
+XQbpv1 bpv_cell1 bpv_cell1 0 0 npn13G2 Nx=1 selft=0
+XQbpv2 bpv_cell2 bpv_cell2 0 0 npn13G2 Nx=1 selft=0
+XQbpv3 bpv_conv bpv_conv 0 0 npn13G2 Nx=1 selft=0
+XQbpv4 bpv_dac bpv_dac 0 0 npn13G2 Nx=1 selft=0
 XMbpv5 bpv_det bpv_det 0 0 sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMbpv6 bpv_cmp bpv_cmp 0 0 sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRbpv_net bp_net bpv_vref 0 rppd w=1u l=77u
 XCbpv_w bpv_vref 0 cparasitic c=100f
-XQbpi1 bpi_cell1 bpi_cell1 0 0 npn13G2 Nx=1
-XQbpi2 bpi_cell2 bpi_cell2 0 0 npn13G2 Nx=1
-XQbpi3 bpi_conv bpi_conv 0 0 npn13G2 Nx=1
-XQbpi4 bpi_dac bpi_dac 0 0 npn13G2 Nx=1
+XQbpi1 bpi_cell1 bpi_cell1 0 0 npn13G2 Nx=1 selft=0
+XQbpi2 bpi_cell2 bpi_cell2 0 0 npn13G2 Nx=1 selft=0
+XQbpi3 bpi_conv bpi_conv 0 0 npn13G2 Nx=1 selft=0
+XQbpi4 bpi_dac bpi_dac 0 0 npn13G2 Nx=1 selft=0
 XMbpi5 bpi_det bpi_det 0 0 sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMbpi6 bpi_cmp bpi_cmp 0 0 sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XRbpi_net bp_net bpi_vref 0 rppd w=1u l=77u

@@ -1,9 +1,35 @@
-"""Operating point of the enabled chip from a settled wake transient, as a nodeset."""
+"""Operating points of the chip from a settled wake transient that steps through its states."""
 import os
 import re
 import subprocess
 
+import numpy as np
+
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+
+# A transient operating point is no operating point, so its start counts as a failure.
+FAILED = r"^Error|simulation\(s\) aborted|Transient op started|Transient op failed|failed!"
+# Operating-point methods tried in turn: option card, then the control line before the analysis.
+# optran sets first Newton, gmin stepping and source stepping, and its zero times switch the
+# transient fallback off. In the enabled state the powered-down detector sends Newton into a limit
+# cycle at some corners, and which method gets past it changes from state to state.
+OP_METHODS = (
+    ("gmin=1e-10 rshunt=1e10", "optran 1 0 1 0 0 0"),
+    ("gmin=1e-10 rshunt=1e10", "optran 0 1 0 0 0 0"),
+    ("gmin=1e-10 rshunt=1e10 gminsteps=20 noopiter", ""),
+    ("gmin=1e-11 rshunt=1e10", "optran 1 0 1 0 0 0"),
+    ("gmin=1e-9 rshunt=1e10", "optran 1 0 1 0 0 0"),
+    ("gmin=1e-10 rshunt=1e9 itl1=1000 reltol=1e-3", "optran 1 0 1 0 0 0"),
+)
+WAKE_NS = 900
+STEP_NS = 80
+EDGE_NS = 4
+# A new trim code is set with the chip powered down, because trim bits switching in the enabled
+# chip stalled the settle transient at fast_hot (timestep too small in the PTAT core).
+CODE_STEP_NS = 300
+CODE_OFF_NS = 100
+BIT_STAGGER_NS = 8
+PRINT_NS = 5
 
 
 def stdcell_netlist():
@@ -31,27 +57,15 @@ def run_ngspice(folder, deck, log, timeout=3600):
     text = run.stdout + run.stderr
     with open(os.path.join(folder, log), "w") as handle:
         handle.write(text)
-    if run.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Transient op failed|failed!", text, re.M):
+    if run.returncode != 0 or re.search(FAILED, text, re.M):
         raise RuntimeError(f"ngspice failed, see {log}")
     return text
 
 
 def read_last_point(path):
     """Node voltages at the last point of an ASCII raw file."""
-    with open(path) as handle:
-        lines = handle.read().splitlines()
-    try:
-        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError) as error:
-        raise ValueError(f"{path}: not an ASCII raw file") from error
-    names = [lines[start + i].split()[1] for i in range(count)]
-    numbers = [l.split()[-1] for l in lines[values_at:] if l.strip()]
-    if len(numbers) < count or len(numbers) % count:
-        raise ValueError(f"{path}: truncated values")
-    last = [float(x) for x in numbers[-count:]]
-    return dict(zip(names, last))
+    names, table = read_raw(path)
+    return dict(zip(names, table[-1]))
 
 
 def nodeset_lines(voltages):
@@ -65,3 +79,131 @@ def nodeset_lines(voltages):
     if not cards:
         raise ValueError("no node voltage to set")
     return "\n".join(cards) + "\n"
+
+
+def code_bits(code):
+    """Trim bits 4 down to 0 of one code."""
+    if not 0 <= code <= 31:
+        raise ValueError(f"code {code} is outside 0 to 31")
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+def state_starts_ns(states):
+    """Start of each state after the first, and the time at which each state is sampled.
+
+    A state with a new trim code is longer: the chip is powered down while the bits change, then
+    wakes on the new code.
+    """
+    starts, samples, time = [], [WAKE_NS], WAKE_NS
+    for before, after in zip(states, states[1:]):
+        starts.append(time)
+        time += CODE_STEP_NS if before[0] != after[0] else STEP_NS
+        samples.append(time)
+    return starts, samples
+
+
+def sample_times_ns(states):
+    """Time at the end of each state's hold."""
+    return state_starts_ns(states)[1]
+
+
+def state_sources(states):
+    """PWL cards for the settle deck that hold each (code, vctrl, cal, en) state in turn.
+
+    The first state is set while the supplies ramp and held through the wake at 200 ns. Each
+    later state starts with a short edge and is held for one step, so that every state starts
+    from its settled neighbour.
+    """
+    if not states:
+        raise ValueError("no state to settle")
+    starts, _ = state_starts_ns(states)
+    high = {True: "{vddd}", False: "0"}
+    cards = {}
+    for name in ("vctl", "en", "cal", "b4", "b3", "b2", "b1", "b0"):
+        if name == "vctl":
+            points = [("0", f"{states[0][1]:g}")]
+        elif name == "en":
+            points = [("0", "0"), ("200n", "0"), ("200.1n", high[bool(states[0][3])])]
+        elif name == "cal":
+            points = [("0", "0"), ("100n", high[bool(states[0][2])])]
+        else:
+            points = [("0", "0"), ("100n", high[bool(code_bits(states[0][0])[4 - int(name[1])])])]
+        for start, before, after in zip(starts, states, states[1:]):
+            if name == "vctl":
+                old, new, at = f"{before[1]:g}", f"{after[1]:g}", start
+            elif name == "en":
+                old, new, at = high[bool(before[3])], high[bool(after[3])], start
+                if before[0] != after[0] and before[3] and after[3]:
+                    points += [(f"{start}n", old), (f"{start + EDGE_NS}n", "0")]
+                    old, at = "0", start + CODE_OFF_NS
+            elif name == "cal":
+                old, new, at = high[bool(before[2])], high[bool(after[2])], start
+            elif before[0] != after[0]:
+                bit = 4 - int(name[1])
+                old, new = high[bool(code_bits(before[0])[bit])], high[bool(code_bits(after[0])[bit])]
+                at = start + CODE_OFF_NS // 2 + BIT_STAGGER_NS * int(name[1])
+            else:
+                continue
+            points += [(f"{at}n", old), (f"{at + EDGE_NS}n", new)]
+        cards[name] = "pwl(" + " ".join(f"{time} {value}" for time, value in points) + ")"
+    return cards
+
+
+def read_raw(path):
+    """Variable names and the value table of an ASCII raw file."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise ValueError(f"{path}: not an ASCII raw file") from error
+    names = [lines[start + i].split()[1] for i in range(count)]
+    numbers = [l.split()[-1] for l in lines[values_at:] if l.strip()]
+    if len(numbers) < count or len(numbers) % count:
+        raise ValueError(f"{path}: truncated values")
+    try:
+        table = np.array([float(x) for x in numbers]).reshape(-1, count)
+    except ValueError as error:
+        raise ValueError(f"{path}: unreadable value") from error
+    return names, table
+
+
+def read_points(path, times_ns):
+    """Node voltages at each sample time, from a raw file printed on a fixed grid."""
+    names, table = read_raw(path)
+    if names[0] != "time":
+        raise ValueError(f"{path}: the first variable is not time")
+    points = []
+    for time_ns in times_ns:
+        row = int(np.argmin(np.abs(table[:, 0] - time_ns * 1e-9)))
+        if abs(table[row, 0] - time_ns * 1e-9) > 0.5 * PRINT_NS * 1e-9:
+            raise ValueError(f"{path}: no point near {time_ns} ns")
+        points.append(dict(zip(names, table[row])))
+    return points
+
+
+def settle(folder, root, header, netlist, states, log="settle.log"):
+    """Run the settle deck through every state and return each state's node voltages."""
+    times = sample_times_ns(states)
+    with open(os.path.join(root, "benches", "settle_core.sp")) as handle:
+        template = handle.read()
+    deck = template.format(header=header, netlist=netlist, stdcells=stdcell_netlist(), print_ns=PRINT_NS,
+                           start_ns=times[0] - 2 * PRINT_NS, stop_ns=times[-1], **state_sources(states))
+    with open(os.path.join(folder, "settle.sp"), "w") as handle:
+        handle.write(deck)
+    run_ngspice(folder, "settle.sp", log)
+    return read_points(os.path.join(folder, "settle.raw"), times)
+
+
+def run_operating_point(folder, name, deck_for):
+    """Run one state's deck with each operating-point method in turn until one converges."""
+    for attempt, (options, control) in enumerate(OP_METHODS):
+        with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+            handle.write(deck_for(options, control))
+        try:
+            return run_ngspice(folder, f"{name}.sp", f"{name}.log"), attempt + 1
+        except RuntimeError:
+            os.replace(os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}.try{attempt + 1}.log"))
+    raise RuntimeError(f"{name}: no operating point with any of {len(OP_METHODS)} methods, see {name}.try*.log")

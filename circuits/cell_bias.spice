@@ -8,51 +8,60 @@ XMd2 ib2 ib2 gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.
 XMs1 ib1 en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMs2 ib2 en_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
-* loop 1, cell 1 replica at one sixteenth of the current
+* loop 1, cell 1 replica at a quarter of the current
+* Every replica device runs at the current density of the device it copies, and every resistor in
+* its path is the cell's resistor scaled by the current it carries, so no Vbe or ohmic offset is
+* left between replica and cell at any corner.
 XMt1 t1 ib1 gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 ad=3p as=3p pd=24u ps=24u        ; 400 uA tail
 XMr1 xr1 ib1 gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u     ; 20 uA reference drop
 XMc1 vcm1 ib1 gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u   ; 20 uA common-mode drop
 XRr1 vcc xr1 gnd rppd w=1u l=108u                                                    ; 28 kohm, 0.56 V at 20 uA
 XRc1 vcc vcm1 gnd rppd w=1u l=100u                                                   ; 26 kohm copies the converter's drop
-XQ1r1 vcc vr1 e1r1 gnd npn13G2 Nx=1 selft=0
-XR1r1 e1r1 gnd gnd rppd w=1u l=23u                                                   ; 6 kohm, tenth of the follower current
-XQ2r1 s1 e1r1 e2r1 gnd npn13G2 Nx=1 selft=0
-XRe1 e2r1 gnd gnd rppd w=1u l=3.3u                                                   ; sets 250 uA with the density offset
+XRb1r1 vr1 b1r1 gnd rppd w=2u l=0.4u                                                 ; 87 ohm, Rterm and Ro1 at the same base current
+XRk1r1 vcc k1r1 gnd rppd w=4u l=2.6u                                                 ; follower collector resistor of cell 1
+XQ1r1 k1r1 b1r1 e1r1 gnd npn13G2 Nx=1 selft=0                                        ; 1.5 mA, the density of cell 1 Q1
+XR1r1 e1r1 gnd gnd rppd w=2u l=4.2u                                                  ; 600 ohm, the follower source of cell 1
+XRs2r1 e1r1 e2br1 gnd rppd w=2u l=0.5u                                               ; base stopper, four times cell 1's
+XQ2r1 s1 e2br1 e2r1 gnd npn13G2 Nx=1 selft=0                                         ; 1 mA, one of the four units of cell 1 Q2
+XRe1 e2r1 gnd gnd rppd w=3.1u l=0.5u                                                  ; 64 ohm, cell 1's Re at a quarter width
 XQ3r1 xs1 vcm1 s1 gnd npn13G2 Nx=1 selft=0
-XRs1 vcc xs1 gnd rppd w=1u l=8.8u                                                    ; 2.3 kohm, 0.56 V at 250 uA
+XRs1 vcc xs1 gnd rppd w=4u l=10.1u                                                   ; 670 ohm sets 1 mA, a quarter of cell 1
 XMa1 y1 xs1 n1 gnd sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
 XMb1 yd1 xr1 n1b gnd sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
-XRna1 n1 t1 gnd rppd w=1u l=10u                                                      ; degeneration lowers the loop gain
-XRnb1 n1b t1 gnd rppd w=1u l=10u
+XRna1 n1 t1 gnd rppd w=1u l=5u                                                       ; 1.3 kohm, degeneration low enough that y1 can swing down for slew
+XRnb1 n1b t1 gnd rppd w=1u l=5u
 XMla1 y1 yd1 vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
 XMlb1 yd1 yd1 vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
-XMo1 vb1d y1 vcc vcc sg13_hv_pmos w=100u l=0.45u ng=20 ad=17p as=17p pd=130u ps=130u  ; sources over 20 mA while Cin charges
-XCm1 vb1d z1 cap_cmim w=26u l=26u                                                    ; 1 pF Miller with its zero resistor, faster slew for vb1
+XMo1 vb1d y1 vcc vcc sg13_hv_pmos w=200u l=0.45u ng=40 ad=34p as=34p pd=260u ps=260u  ; sources several mA at -40 C with y1 at its lowest swing
+XCm1 vb1d z1 cap_cmim w=26u l=26u                                                    ; 1 pF Miller with its zero resistor
 XRz1 z1 y1 gnd rppd w=1u l=4.5u      ; zero near the output pole
 XRp1 vb1d pd1 gnd rppd w=1u l=5.5u                                                    ; 1.5 kohm standing pull-down
 XMp1 pd1 en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 
-* loop 2, cell 2 replica at one fortieth of the current
+* loop 2, cell 2 replica at an eighth of the current
 XMt2 t2 ib2 gnd gnd sg13_hv_nmos w=20u l=0.5u ng=4 ad=3p as=3p pd=24u ps=24u        ; 400 uA tail
 XMr2 xr2 ib2 gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u     ; 20 uA reference drop
 XMc2 vcm2 ib2 gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u   ; 20 uA common-mode drop
 XRr2 vcc xr2 gnd rppd w=1u l=108u
 XRc2 vcc vcm2 gnd rppd w=1u l=100u
-XQ1r2 vcc vr2 e1r2 gnd npn13G2 Nx=1 selft=0
-XR1r2 e1r2 gnd gnd rppd w=1u l=23u
-XQ2r2 s2 e1r2 e2r2 gnd npn13G2 Nx=1 selft=0
-XRe2 e2r2 gnd gnd rppd w=1u l=3.7u
+XRb1r2 vr2 b1r2 gnd rppd w=1u l=8.5u                                                 ; 2.3 kohm, Rb2 and Ro2 at half the base current
+XRk1r2 vcc k1r2 gnd rppd w=2u l=1.2u                                                 ; cell 2's follower collector resistor at half the current
+XQ1r2 k1r2 b1r2 e1r2 gnd npn13G2 Nx=1 selft=0                                        ; 1.5 mA, the density of cell 2 Q1
+XR1r2 e1r2 gnd gnd rppd w=2u l=4.4u                                                  ; 600 ohm, cell 2's follower source at half the current
+XRs2r2 e1r2 e2br2 gnd rppd w=1u l=0.5u                                               ; base stopper, eight times cell 2's
+XQ2r2 s2 e2br2 e2r2 gnd npn13G2 Nx=1 selft=0                                         ; 1.25 mA, one of the eight units of cell 2 Q2
+XRe2 e2r2 gnd gnd rppd w=3.375u l=0.5u                                               ; 59 ohm, cell 2's Re at an eighth of the width
 XQ3r2 xs2 vcm2 s2 gnd npn13G2 Nx=1 selft=0
-XRs2 vcc xs2 gnd rppd w=1u l=8.8u
+XRs2 vcc xs2 gnd rppd w=5u l=10.1u                                                   ; 540 ohm sets 1.25 mA, an eighth of cell 2
 XMa2 y2 xs2 n2 gnd sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
 XMb2 yd2 xr2 n2b gnd sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
-XRna2 n2 t2 gnd rppd w=1u l=10u
-XRnb2 n2b t2 gnd rppd w=1u l=10u
+XRna2 n2 t2 gnd rppd w=1u l=5u
+XRnb2 n2b t2 gnd rppd w=1u l=5u
 XMla2 y2 yd2 vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
 XMlb2 yd2 yd2 vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
-XMo2 vb2d y2 vcc vcc sg13_hv_pmos w=100u l=0.45u ng=20 ad=17p as=17p pd=130u ps=130u
-XCm2 vb2d z2 cap_cmim w=32u l=32u                                                    ; Miller compensation
-XRz2 z2 y2 gnd rppd w=1u l=3u      ; zero near the output pole
+XMo2 vb2d y2 vcc vcc sg13_hv_pmos w=200u l=0.45u ng=40 ad=34p as=34p pd=260u ps=260u
+XCm2 vb2d z2 cap_cmim w=26u l=26u                                                    ; 1 pF Miller, as loop 1
+XRz2 z2 y2 gnd rppd w=1u l=4.5u      ; zero near the output pole
 XRp2 vb2d pd2 gnd rppd w=1u l=5.5u
 XMp2 pd2 en gnd gnd sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.6p as=0.6p pd=4.6u ps=4.6u
 

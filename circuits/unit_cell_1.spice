@@ -9,9 +9,13 @@ XCc1 c1 gnd cap_cmim w=20u l=20u              ; 0.6 pF decouples the follower co
 XR1 e1 gnd gnd rppd w=2u l=4.2u               ; 600 ohm resistor source, 1.5 mA
 
 * common emitter with R-C degeneration
-XQ2 s e2b e2 gnd npn13G2 Nx=4 selft=0                 ; 4 mA, 1 mA per unit
-XRb2 e1 e2b gnd rppd w=4u l=0.5u              ; base stopper
-XRe e2 gnd gnd rppd w=10u l=0.35u             ; 16 ohm sets the cell gain
+* Q2 is four separate units, because one Nx=4 instance takes a single area draw and its mismatch set the gain spread.
+XQ2a s e2b e2 gnd npn13G2 Nx=1 selft=0                ; 4 mA, 1 mA per unit
+XQ2b s e2b e2 gnd npn13G2 Nx=1 selft=0
+XQ2c s e2b e2 gnd npn13G2 Nx=1 selft=0
+XQ2d s e2b e2 gnd npn13G2 Nx=1 selft=0
+XRb2 e1 e2b gnd rppd w=8u l=0.5u              ; 25 ohm base stopper, kept low for noise
+XRe e2 gnd gnd rppd w=12.4u l=0.5u            ; 16 ohm sets the cell gain, at the PCell's shortest length
 XCe e2 gnd cap_cmim w=8u l=8u                 ; emitter peaking zero
 
 * steering pair, four unit instances a side so mismatch averages
@@ -19,10 +23,15 @@ XQ3a out vsteer_p s gnd npn13G2 Nx=1 selft=0
 XQ3b out vsteer_p s gnd npn13G2 Nx=1 selft=0
 XQ3c out vsteer_p s gnd npn13G2 Nx=1 selft=0
 XQ3d out vsteer_p s gnd npn13G2 Nx=1 selft=0
-XQ4a vcc vsteer_n s gnd npn13G2 Nx=1 selft=0
-XQ4b vcc vsteer_n s gnd npn13G2 Nx=1 selft=0
-XQ4c vcc vsteer_n s gnd npn13G2 Nx=1 selft=0
-XQ4d vcc vsteer_n s gnd npn13G2 Nx=1 selft=0
+XQ4a c4 vsteer_n s gnd npn13G2 Nx=1 selft=0
+XQ4b c4 vsteer_n s gnd npn13G2 Nx=1 selft=0
+XQ4c c4 vsteer_n s gnd npn13G2 Nx=1 selft=0
+XQ4d c4 vsteer_n s gnd npn13G2 Nx=1 selft=0
+
+* bypass collector load
+* Q4 returns to vcc through a decoupled resistor, so the common-mode level can sit high enough for Q3 at code 31 while Q4 stays below 1.4 V at maximum gain.
+XRq4 vcc c4 gnd rppd w=4u l=1.5u             ; 110 ohm
+XCq4 c4 gnd cap_cmim w=26u l=26u              ; 1 pF decouples the bypass collector
 
 * wire loads
 XCw1 e1 gnd cparasitic c=5f

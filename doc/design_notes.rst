@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix.
+Each entry is a failure met while the circuit was built, with its cause and the fix.
 Figures are from schematic simulations in ngspice at the corner named.
 
 Gain path and bias
@@ -153,13 +153,251 @@ Attempt 2
    the added collector capacitance pulled the 12 GHz gain down and flatness rose to 1.8 dB (tt,
    codes 0, 16 and 31 at vctrl 0 and 2 V only).
 
-Attempt 3 (kept)
+Attempt 3
    Nx=1 units again, a converter swing of 1.9 VT (390 uA on 125 ohm), an offset of 2.09 VT, an
    LSB of 11.2 uA, and a 430 ohm common-mode resistor to hold the 0.5 V drop at the larger
    current. At tt this gave 9.4 dB of range, 0.82 dB flatness and 11.1 dB return loss (same
    reduced sweep). The range needs a swing of about 4 VT, beyond the 3 VT that the headroom of
    the steering pair allows in the plan, or larger steering devices with more peaking. The row
    stays open.
+
+Attempt 4
+   A converter block bench (``benches/converter.sp``, ``make converter``) holds both cells and
+   cell_bias on vsteer at DC and fits the steering law to the load currents. It gave
+   Iu RE / VT = 1.78 on the first circuit, so the law of the plan holds but the ohmic share is
+   larger than the hand value of 1.1, and the fit reproduces the measured ranges (15.0, 11.0 and
+   8.8 dB against 15.7, 11.7 and 9.4 dB). The converter's half-swing also moved from 1.29 VT at
+   slow_cold to 1.75 VT at fast_hot, because its NMOS mirrors used 4.9 and 5.4 um fingers
+   against a 1 um reference. Every converter mirror now uses 1 um fingers, the output tail is
+   720 uA for a 3.5 VT half-swing, the output pair is four units a side and the LSB is 20 uA.
+   The range at 8 GHz was 28.4 dB at the worst code at tt, with 0.91 dB flatness and 11.1 dB
+   input return loss (a run of the ac templates outside the bench).
+
+Attempt 5
+   Q4's collectors return to vcc through 110 ohm (cell 1) and 44 ohm (cell 2) decoupled by 1 pF
+   and 2.4 pF, and the common-mode drop is PTAT (about 200 ohm carrying the converter's tail,
+   offset and DAC currents): 28.3 dB, 0.89 dB and 11.1 dB at tt.
+
+Attempt 6 (kept)
+   The offset current went to 740 uA, the LSB to 19 uA and the input degeneration to 330 ohm,
+   Q2 was split into separate units and the base stopper of cell 1 cut to 25 ohm. The project's
+   ac bench gives the figures of the results table in README.
+
+
+Gain path and bias of the second circuit
+----------------------------------------
+
+Soft converter plateau at 85 C
+   At fast_hot vctrl at 0 V sat 0.13 VT short of the cal state, because the input pair's
+   leftover current was not small against the output pair's base current and the output pair's
+   ohmic drop at 720 uA opposed the translinear loop. Four output units a side, a 200 uA input
+   tail and 330 ohm of degeneration bring the gap to 0.041 VT (converter bench).
+
+Gain spread from one Q2 instance
+   One Nx = 4 (or Nx = 8) Q2 instance takes a single area draw of the kit's mismatch model, and
+   gave 0.52 dB sigma of gain at code 16 (tt, 10 seeds, ideal PTAT bias, scratch deck). Q2 is
+   now separate Nx = 1 units in both cells (and Q1 of cell 2 two units), which gives 0.15 to
+   0.22 dB at the three corners.
+
+Trim range budget
+   The window is 9.0 +-0.5 dB. The figures below are from a gain-path deck with ideal PTAT bias
+   and no detector taps (scratch runs, schematic), which reads about 0.4 dB above the whole chip
+   at tt, and from 10 mismatch seeds a corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - gain at code 16, 4 GHz
+        - 3 sigma of mismatch
+        - trim about code 16
+        - largest step
+      * - slow_cold
+        - 7.75 dB
+        - 0.66 dB
+        - +3.14 / -3.81 dB
+        - 0.27 dB
+      * - tt
+        - 9.96 dB
+        - 0.45 dB
+        - +3.36 / -4.09 dB
+        - 0.29 dB
+      * - fast_hot
+        - 11.72 dB
+        - 0.45 dB
+        - +3.46 / -4.35 dB
+        - 0.32 dB
+
+   slow_cold needs +2.41 dB and has +3.14 dB, and fast_hot needs -3.67 dB and has -4.35 dB, so
+   0.73 and 0.68 dB are left before the 0.5 dB margins (0.33 and 1.08 dB after the 0.4 dB
+   correction to the whole chip). The cal bench checks the budget on the whole chip: see
+   cal_gain attempt 2.
+
+Noise
+   ``benches/noise.sp`` (``make noise``) runs .noise on the gain path at code 16 and vctrl 0 V
+   with ideal PTAT currents, no detector taps and a noiseless 50 ohm load. ngspice has no
+   periodic noise analysis, so the figure is the small-signal NF. NF at 4 GHz is 15.94, 16.10 and
+   16.24 dB at slow_cold, tt and fast_hot, flat within 0.25 dB from 2 to 12 GHz. The largest
+   contributors at tt are cell 1's Q1 (31.2%), its Q4 units (17.3%), its Q3 units (15.8%), its Q2
+   (10.5%), the base stopper (6.1%), Re (3.9%), RL1 (2.9%), Rterm (2.6%) and the source (2.5%).
+   Halving the stopper to 25 ohm took 0.28 dB off NF at no cost in match or flatness. Q1 of cell
+   1 as two units took another 0.45 dB in a scratch run, but needs the replica follower
+   rescaled, and is not applied.
+
+Gain droop at 12 GHz at slow_cold
+   With the second circuit the gain at 12 GHz sat 1.82 to 1.89 dB below its 4 GHz value at
+   slow_cold (0.67 to 0.78 dB at tt), over the 1.5 dB of the flatness row. L1 went from 1.3 nH
+   to 1.9 nH, which gives 0.24 dB at tt and 1.35 dB at slow_cold (ac bench, schematic).
+
+Cell current spread
+   The first replica set the cell current as the small difference of large Vbe and ohmic
+   offsets (a follower at a tenth of the cell's density, Q2r at a quarter, an 880 ohm Re), so
+   cell 1 ran at 4.84, 2.69 and 7.30 mA at tt, slow_cold and fast_hot against a PTAT 4 mA. Every
+   replica device now runs at the density of the device it copies, with each resistor scaled by
+   its current (Re at a quarter and an eighth of the cells' width at the same length, so that the
+   contact resistance tracks). Cell 1 runs at 4.12, 2.84 and 5.64 mA and cell 2 at 10.30, 7.10
+   and 14.08 mA. The rest of the spread is the PTAT reference itself (Delta-Vbe over rppd).
+   cell_bias draws about 4.3 mA more.
+
+Replica follower Vce
+   The replica follower's collector was on vcc. It now copies the cell's collector resistor and
+   sits at 1.394 V at fast_hot, equal to the cell's Q1 (1.393 V).
+
+Slow wake of the bias nodes (t_rewake, attempt 3)
+   At slow_cold the output PMOS of the replica loops was current-limited at the lowest swing of
+   its gate. Doubling its width, halving the amplifier degeneration and matching loop 2's Miller
+   network to loop 1's brought slow_cold from 79.4 to 70.4 ns and fast_hot from 41.4 to 38.4 ns
+   (wake bench, schematic), while tt went from 49.4 to 54.4 ns with the converter changes in the
+   same tree. vb1 and vb2 now slew at about 95 mV/ns and cell 1's current is within 1% 40 ns
+   after en at tt. The rest is a tail with a time constant near 18 to 20 ns in the converter's
+   common-mode node.
+
+Loop bench without an operating point
+   The loop bench's diode loads on the two bias_ptat copies ran with self-heating on and returned
+   NaN at zero current, which is why the bench found no operating point at tt and fast_hot. The
+   loads now set ``selft=0``.
+
+Operating points of the ac sweep
+   The sweep settles each code in its own wake transient and steps vctrl alone (80 ns a step),
+   then runs an operating point and an AC analysis for each of the 27 states from that state's
+   nodeset. A re-wake of the PTAT core inside one transient, to change the code, stalled with
+   "timestep too small" in the core's Q1 at fast_hot, with the code changed either with en high
+   or with en low. Newton from the nodeset sometimes loops without converging while the
+   detector is powered down, so each state tries six option sets in turn (direct Newton, gmin
+   stepping, source stepping, larger gmin, and at last a looser reltol of 1e-3 with a 1 Gohm
+   shunt), with ngspice's transient fallback switched off, and logs which one converged. The
+   bench fails if a state finds none, and checks that the Q2 currents move less than 2% over
+   the states.
+
+Self-heating
+   The kit's thermal network stalls an operating point at zero current, so
+   ``benches/selfheat.sp`` (``make selfheat``) gives each device of the gain path the rise that
+   ``selft=1`` would give (rth times dissipation) as ``dtemp``, iterated to convergence (five
+   passes, within 0.003% of a real ``selft=1`` operating point on one device). At code 16 and
+   vctrl 0 V the Q2 units rise about 14.6 K (cell 1) and 17.8 K (cell 2) at tt. Heating the cells
+   alone raises their currents by 21.1% and 18.6% at tt (24.4% and 22.3% at fast_hot) and the
+   gain by 0.21 dB. Heating the replicas as well, which dissipate at the cells' density, leaves
+   the shifts at 0.93% and 1.18% (1.25% and 1.60% at fast_hot) and the gain at -0.13 dB
+   (-0.24 dB). The density-matched replica therefore accounts for self-heating, and the
+   schematic benches run with ``selft=0`` on both sides.
+
+Converter headroom in power-down
+   In power-down the converter's input pair read 1.99 V (tt) and 1.73 V (slow_cold) from
+   collector to emitter, because a1 and a2 stayed near vcc on the diode loads while the pair's
+   bases and emitters sat at 0 V. NMOS switches in the input pair's collectors dropped 0.24 V
+   (body effect, one Vbe of overdrive) and left Qic at 0.494 V at slow_cold and vctrl 2 V. The
+   diode loads now hang from vtop, which the enable PMOS switches, and PMOS switches (200 um)
+   take the output pair's collectors off vsteer, with keepers that tie those collectors to the
+   tail in power-down. XMtop is 160 um so that vtop stays within 12 mV of vcc, because at 40 um
+   the 46 mV drop cut the tail through channel-length modulation and the half-swing fell 0.7%.
+   Every converter npn13G2 is at 0 V in power-down at slow_cold and at most 0.40 V at fast_hot
+   (headroom bench and operating points), and idd_off stays at 1.66 uA at tt and 85 C.
+
+Slow wake of the steering nodes (t_rewake, attempt 4)
+   After the replica loops were sped up the rest of the re-wake followed the trim DAC's
+   reference node ib_dac: 20 uA charged about 0.6 pF of 4 um long gates to 1.8 V in about 60 ns,
+   and cm and vsteer followed it. At 85 C ib_dac also pushed bias_ptat's output PMOS into triode,
+   which cut the DAC current by about 4%. The DAC's sinks are now 1 um long, with a 0.93 um
+   reference that keeps the LSB at tt, and ib_dac settles in about 15 ns. The wake bench gave
+   33.45 ns at tt, 50.45 ns at slow_cold and 24.45 ns at fast_hot (schematic, helper runs). At
+   slow_cold the rest is the ramp of vb1 and vb2 from 20 to 45 ns after en.
+
+States of the headroom bench
+   The headroom bench's settle transient stalled in bias_ptat's Q1 ("timestep too small") at
+   fast_hot on a trim-code step, on a cal edge with en high and on a re-wake with cal high. Each
+   (code, cal) pair now settles from its own wake, with power-down last, so that neither cal nor
+   the code switches in the enabled chip. The same stall still appeared on a first wake at
+   fast_hot in one run. The ac sweep met it too and now wakes once for each code.
+
+Unit-cell layout
+----------------
+
+Both unit cells are drawn by ``layout/unit_cells.py`` (``make layout``, KLayout with the kit's
+PCell library) from the kit's npn13G2, rppd, cap_cmim, ptap1 and via_stack PCells, placed one at a
+time, with the wires between them and a label on metal for every port. The Q3 and Q4 units sit
+on one row in a mirrored common-centroid order (Q4 Q3 Q3 Q4 Q4 Q3 Q3 Q4 in cell 1), each unit
+wired alike: its collector rises on Metal1 to the out or c4 bus, its base falls to the vsteer_p
+or vsteer_n bus, and every emitter lands on one Metal2 strap. The Q2 units sit on a row below
+the centre of the steering row, with joined strips on each terminal and one collector riser to
+the strap at the centre. The units abut on their implant edges, and the kit's deck asks for no
+dummy devices at the row ends, so none are drawn. Figures from ``signoff run
+signoff/unit_cell_1.toml`` and ``signoff/unit_cell_2.toml`` (extracted, capacitance only):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - wiring capacitance
+     - out
+     - shared emitter s
+     - cell_range at 8 GHz (tt, slow_cold, fast_hot)
+   * - unit_cell_1
+     - 5070 um2
+     - 120 fF in all
+     - 7.6 fF
+     - 13.6 fF
+     - 31.6, 41.7, 21.9 dB
+   * - unit_cell_2
+     - 12600 um2
+     - 169 fF in all
+     - 19.8 fF
+     - 31.5 fF
+     - 33.6, 41.0, 26.7 dB
+
+The cell benches (``benches/unit_cell_1.sp``, ``unit_cell_2.sp``) hold each cell's current at
+its PTAT design value with a servo filtered by 1 F, drive it from its real source impedance and
+load it as the chain does, and read the gain with the steering pair fully on and fully off
+(vsteer_p - vsteer_n of +0.15 V and -0.15 V).
+
+Emitter resistors shorter than the PCell allows
+   The rppd PCell clips any length below 0.5 um to 0.5 um, so the first drawn Re came out at
+   20.0 ohm against the schematic's 16.1 ohm (cell 1) and 10.0 ohm against 7.4 ohm (cell 2). Both schematics now
+   use l = 0.5 um with the width that gives the same resistance (12.4 um for 16.1 ohm, 27 um for
+   7.4 ohm), and the replica Re in cell_bias follows at a quarter and an eighth of those widths.
+
+Implant spacing of abutted units
+   Units placed 0.3 um apart broke pSD.b (0.31 um). They now abut, so their pSD merges.
+
+Short between the vcc riser and the buses
+   The first vcc riser ran on Metal2 through the steering buses and LVS reported out, vsteer_p,
+   vsteer_n and vcc shorted. The riser now runs left of the steering row.
+
+TopMetal1 notch at the bypass capacitor
+   The tab from the c4 stack to the top plate of Cq4 left a notch narrower than TM1.a (1.64 um)
+   against the plate's own TopMetal1. The tab now reaches 2 um into the plate on both axes.
+
+Wire loads and self-heating of the extracted cells
+   The estimated wire loads (cparasitic) stay in ``circuits/unit_cell_*.spice`` for the
+   whole-chip benches, and ``make layout`` writes copies without them (``build/schematic/``)
+   for LVS. The extracted netlist carries only nx for each npn13G2, so the schematic's selft = 0
+   is lost and the extracted cells simulate with the kit's default self-heating, while the
+   replicas in cell_bias do not. A wake run at tt with both cells extracted (a private
+   configuration of the working tree, not committed) ran from power-down to done with gain
+   8.82 dB. The self-heating deck shows that heated cells against an unheated replica carry 19
+   to 24% more current, so the whole-chip benches stay on the schematic until the replicas and
+   the cells share one self-heating setting (pending). The extracted netlists keep every unit
+   as its own device, so each unit keeps its own mismatch draw.
 
 Disabled current
 ----------------
@@ -233,11 +471,92 @@ Comparator off current
    the second-stage tail while its gates sat at vddd (94 to 199 uA). The cal-gated device moved
    to the supply side and both tails are pulled up to vddd.
 
-Open points
-   The rectifier moves about 14 mV/dB, not 27 mV/dB, because the eight rectifier units load each
-   preamplifier with about 41 fF. The detector draws 5.78 mA at fast_hot against 5 mA. Five
-   mismatch samples at tt spread the trip point by 0.21 dB. Each detector output drifts up by
-   about 1 mV over 20 ns after a step, whose cause is not found.
+Rectifier slope, detector spread and current
+   The first detector moved 14.1 mV/dB at tt and drew 4.60 mA at tt and 5.78 mA at fast_hot.
+   Mismatch runs of the detector alone spread its trip by about 0.11 dB sigma, more than its
+   rectifier offsets explain. The cause was the input devices' Miller capacitance: the
+   cancelling devices null it only at nominal, and with the preamplifier output lagging about 50
+   degrees at 4 GHz a small area error turns it into a loss on the 160 to 190 ohm tap (0.25 dB
+   between channels in one sample of eight). Each preamplifier side is now cascoded and has eight
+   input units, each output drives its rectifier units through a 0.3 mA follower, and each
+   half-cycle has its own hold, averaged by the filter resistors, because the bias side of a
+   resistor-tail pair swings 1.4 dB less and a shared hold followed the input side alone. The
+   detector bench (``make detector``, schematic) gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - detector current
+        - comparator current
+        - slope
+        - trip at -20 and -30 dBm
+        - wake error at 150 ns
+      * - tt
+        - 3.81 mA
+        - 0.138 mA
+        - 17.2 mV/dB
+        - 9.151 and 9.154 dB
+        - -0.079 dB
+      * - slow_cold
+        - 3.62 mA
+        - 0.096 mA
+        - 14.7 mV/dB
+        - 9.109 and 9.103 dB
+        - +0.042 dB
+      * - fast_hot
+        - 4.21 mA
+        - 0.184 mA
+        - 13.8 mV/dB
+        - 9.190 and 9.193 dB
+        - -0.059 dB
+
+   The bench's gain scale reads about 0.07 dB above the true rf_out to rf_in ratio. The spread of
+   the detector alone fell to 0.046 dB sigma (eight seeds, comparator excluded). A buffer alone
+   gave 16 to 17 mV/dB and left the Miller spread. The slope stays below the plan's 27 mV/dB,
+   because the preamplifier has about 0.6 V of load drop and compresses at the pilot (0.92 dB
+   per dB), and the rectifier reaches about 0.8 of its ideal slope.
+
+Tap centring
+   The taps are 13 series and 24 shunt units (37/13, 9.085 dB), and channel A uses 37 units. In
+   the cal bench at tt the input match takes 0.12 dB off S21 against the detector's ratio,
+   compression at the pilot adds 0.14 dB and quantisation takes about 0.11 dB, so the extra
+   0.085 dB centres the calibrated S21 at 9.00 dB (mean of 10 samples).
+
+Detector bench bias
+   The bench's reference current now scales as 260/rsh of rppd, as bias_ptat's Delta-Vbe over
+   rppd does. Without this the bench overstated the current at fast_hot (4.80 against 4.21 mA).
+
+Calibration residue
+   The residue against +-1.0 dB, from measured terms (systematic terms add, random terms in
+   quadrature):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - term
+        - kind
+        - bound
+      * - Rterm spread seen as (1 + Gamma_in) at the pilot: -0.117 dB at tt, +0.148 to +0.155 dB
+          at slow_cold, -0.404 to -0.416 dB at fast_hot (cal bench); the tap takes the tt value
+        - systematic
+        - +0.27 / -0.30 dB
+      * - quantisation, search brackets 0.19 to 0.29 dB, half the largest step
+        - systematic
+        - 0.15 dB
+      * - compression at the pilot, 0.07 to 0.25 dB, tt mean taken by the tap
+        - systematic
+        - +0.11 / -0.07 dB
+      * - detector trip against corner (detector bench)
+        - systematic
+        - 0.04 dB
+      * - detector and comparator under mismatch, trip sigma 0.115 dB at tt less 0.07 dB of
+          bracket resolution
+        - random, 3 sigma
+        - 0.28 dB
+      * - total
+        -
+        - 0.60 + 0.28 = 0.88 dB
 
 Calibration under mismatch
 --------------------------
@@ -293,3 +612,74 @@ Calibrated gain (cal_gain, attempt 1)
    0.1 to 0.4 dB below 9 dB at tt, so the centre of the residue is low. The small-signal gain
    is 0.05 to 0.14 dB above the pilot gain at tt (up to 0.55 dB at slow_cold at code 31), which
    is the compression at the pilot.
+
+Calibrated gain (cal_gain, attempt 2)
+   With the rebuilt detector and taps and the second gain path (cal bench run while the gain
+   path was still changing, schematic), 10 samples at tt gave 8.82 to 9.22 dB after calibration
+   (mean 9.00 dB, sigma 0.14 dB) at codes 11 to 20, with the trip in rf_out to rf_in terms at
+   8.95 to 9.28 dB (sigma 0.115 dB). Two samples at slow_cold gave 9.50 and 9.23 dB (codes 30
+   and 21) and two at fast_hot 8.70 and 8.05 dB (codes 10 and 0). The bench now also prints
+   match_db (the magnitude of 1 + Gamma_in at the pilot, in dB) and trip_ratio_db. In fast_hot sample 2
+   the gain at code 16 was 12.0 dB and the search called every step high, 12.02, 10.17, 9.20,
+   8.65 and 8.36 dB at the pilot, so its trip lies below 8.77 dB in ratio terms, at least
+   0.18 dB under the lowest tt sample, and the search ended at code 0. The cause is not found.
+   The figures of the whole CI run are in README.
+
+Crossings
+---------
+
+Each block's shortest bench was run once outside CI at the crossings of the specification's
+ranges (``make crossings``, corners in ``benches/blocks.toml``): slow_hot (ss, 2.375 V, 85 C,
+passives and HBT wcs), fast_cold (ff, 2.625 V, -40 C, bcs), fast_hot_low (ff, 2.375 V, 85 C,
+bcs), passive_slow (tt transistors, res and cap wcs, HBT bcs) and passive_fast (res and cap bcs,
+HBT wcs). Figures are schematic, except the unit-cell benches, which simulate the extracted
+cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - slow_hot
+     - fast_cold
+     - fast_hot_low
+     - passive_slow
+     - passive_fast
+   * - startup: en to 2% (ns), ramp ratio
+     - 11.35, 1.00
+     - 7.24, 1.00
+     - 6.97, 1.00
+     - 7.63, 1.00
+     - 7.61, 1.00
+   * - loop: bias_ptat and cell_bias margins (deg)
+     - 86.9, 56.7
+     - 74.3, 61.1
+     - 82.0, 54.4
+     - 77.1, 64.9
+     - 78.9, 55.5
+   * - unit_cell_1: gain at 4 GHz, range at 8 GHz (dB)
+     - 7.63, 13.3
+     - 15.3, 50.6
+     - 11.9, 44.3
+     - 15.1, 33.4
+     - 13.9, 28.1
+   * - unit_cell_2: gain at 4 GHz, range at 8 GHz (dB)
+     - 2.55, 19.4
+     - 4.90, 49.9
+     - 4.94, 25.7
+     - 4.61, 33.5
+     - 3.35, 27.8
+   * - detector: current (mA), slope (mV/dB), trip (dB)
+     - 2.41, 4.1, 9.11
+     - 5.66, 31.5, 9.14
+     - 3.00, 5.1, 9.19
+     - 3.58, 18.7, 9.14
+     - 4.05, 15.0, 9.16
+
+Every decision of the detector bench was right at every crossing, and every row of these
+benches holds. Two findings stay open in the pending list. At 2.375 V and 85 C
+(slow_hot, fast_hot_low) the detector's preamplifiers run out of headroom and the slope falls
+to 4 to 5 mV/dB, so a 1.5 mV offset is worth about 0.3 dB there. At fast_cold the detector
+draws 5.66 mA against its 5 mA budget. Cell 1 at slow_hot holds only 7.6 dB of gain in its
+bench, whose steering bases sit 0.5 V below vcc whatever the temperature: Q3 is near
+saturation there, as the headroom bench shows for Q3 of cell 1 at 85 C. The converter and
+headroom benches were not run at the crossings in this work.

@@ -74,3 +74,45 @@ def test_main_exits_non_zero_without_data(tmp_path, capsys):
     sys.argv = ["ac_figures.py", str(tmp_path)]
     assert ac_figures.main() == 1
     assert " = " not in capsys.readouterr().out
+
+
+def write_grid(folder, codes, drop=None):
+    """A nine-state sweep a code, gain falling 4 dB per step of 0.25 V from its top."""
+    for code in codes:
+        for step in range(9):
+            vctrl = 0.25 * step
+            if (code, step) == drop:
+                continue
+            level = 9.0 + 0.1 * code - 4.0 * step - (0.5 if code == 0 else 0.0) * step
+            write(folder, code, f"{vctrl:g}", np.full_like(FREQ, level) + 0.05 * (FREQ - 4e9) / 1e9,
+                  np.full_like(FREQ, -9.0 - 0.5 * step))
+
+
+def test_range_spans_every_state_of_the_grid(tmp_path):
+    write_grid(str(tmp_path), (0, 16, 31))
+    values = ac_figures.figures(ac_figures.load(str(tmp_path)))
+    # 32 dB from 0 V to 2 V at codes 16 and 31, 36 dB at code 0
+    assert values["range_8g_db"] == pytest.approx(32.0)
+    assert values["rl_in_db"] == pytest.approx(9.0)
+    assert values["flatness_db"] == pytest.approx(0.4)
+    assert values["gain_code31_db"] == pytest.approx(12.1)
+
+
+def test_return_loss_is_worst_over_middle_states(tmp_path):
+    folder = str(tmp_path)
+    write_grid(folder, (0, 16, 31))
+    s11 = np.full_like(FREQ, -20.0)
+    s11[np.argmin(abs(FREQ - 5e9))] = -7.5
+    write(folder, 16, "1.25", np.full_like(FREQ, -11.0), s11)
+    assert ac_figures.figures(ac_figures.load(folder))["rl_in_db"] == pytest.approx(7.5)
+
+
+def test_a_missing_state_fails(tmp_path):
+    write_grid(str(tmp_path), (0, 16, 31), drop=(31, 4))
+    with pytest.raises(ValueError):
+        ac_figures.figures(ac_figures.load(str(tmp_path)))
+
+
+def test_file_names_of_the_grid_parse_back(tmp_path):
+    write_grid(str(tmp_path), (16,))
+    assert sorted(v for _, v in ac_figures.load(str(tmp_path))) == [0.25 * step for step in range(9)]

@@ -52,6 +52,12 @@ def run(trip, small_signal_db):
     return cal_figures.figures(*scenario(trip, small_signal_db), PILOT, PROBE, STEP, FREQ, VDDD)
 
 
+def input_wave(time, match_db):
+    """rf_in for an input whose 20 log10 |1 + Gamma_in| is match_db."""
+    source = np.where(time < STEP, PILOT, PROBE)
+    return source / 2 * 10 ** (match_db / 20) * np.sin(2 * np.pi * FREQ * time + 0.2)
+
+
 def test_known_search_gain_and_trip():
     values = run(9.3, 8.8)
     assert values["code"] == 17
@@ -59,6 +65,17 @@ def test_known_search_gain_and_trip():
     assert values["pilot_gain_db"] == pytest.approx(pilot_gain(17), abs=0.02)
     assert values["gain_code16_db"] == pytest.approx(9.0, abs=0.02)
     assert values["trip_db"] == pytest.approx((9.25 + 9.5) / 2, abs=0.02)
+
+
+def test_trip_split_into_ratio_and_match():
+    waves = scenario(9.3, 8.8)
+    values = cal_figures.figures(*waves, PILOT, PROBE, STEP, FREQ, VDDD, input_wave(waves[0], -0.3))
+    assert values["match_db"] == pytest.approx(-0.3, abs=0.02)
+    assert values["trip_ratio_db"] == pytest.approx(values["trip_db"] + 0.3, abs=0.02)
+
+
+def test_no_ratio_without_input():
+    assert "match_db" not in run(9.3, 8.8)
 
 
 def test_search_that_clears_bit_zero():

@@ -65,3 +65,71 @@ def test_not_a_raw_file_fails(tmp_path):
 def test_empty_voltages_fail():
     with pytest.raises(ValueError):
         settle.nodeset_lines({"time": 1.0, "i(vcc)": 2.0})
+
+
+def test_code_bits_are_msb_first():
+    assert settle.code_bits(16) == [1, 0, 0, 0, 0]
+    assert settle.code_bits(31) == [1, 1, 1, 1, 1]
+    assert settle.code_bits(5) == [0, 0, 1, 0, 1]
+    with pytest.raises(ValueError):
+        settle.code_bits(32)
+
+
+def test_state_sources_hold_each_state_for_one_step():
+    states = [(16, 0.0, 0, 1), (16, 0.25, 0, 1), (16, 0.25, 1, 1), (16, 0.25, 0, 0)]
+    cards = settle.state_sources(states)
+    assert cards["vctl"] == "pwl(0 0 900n 0 904n 0.25 980n 0.25 984n 0.25 1060n 0.25 1064n 0.25)"
+    assert cards["b4"] == "pwl(0 0 100n {vddd})"
+    assert cards["cal"].split()[-3:] == ["{vddd}", "1064n", "0)"]
+    assert cards["en"].startswith("pwl(0 0 200n 0 200.1n {vddd}")
+    assert cards["en"].endswith("1060n {vddd} 1064n 0)")
+    assert settle.sample_times_ns(states) == [900, 980, 1060, 1140]
+
+
+def test_a_new_code_is_set_while_powered_down():
+    states = [(16, 0.0, 0, 1), (15, 0.0, 0, 1), (15, 0.25, 0, 1)]
+    cards = settle.state_sources(states)
+    assert settle.sample_times_ns(states) == [900, 1200, 1280]
+    assert cards["en"] == ("pwl(0 0 200n 0 200.1n {vddd} 900n {vddd} 904n 0 1000n 0 1004n {vddd} "
+                           "1200n {vddd} 1204n {vddd})")
+    assert cards["b4"] == "pwl(0 0 100n {vddd} 982n {vddd} 986n 0)"
+    assert cards["b3"] == "pwl(0 0 100n 0 974n 0 978n {vddd})"
+    assert cards["b0"] == "pwl(0 0 100n 0 950n 0 954n {vddd})"
+
+
+def test_no_state_fails():
+    with pytest.raises(ValueError):
+        settle.state_sources([])
+
+
+GRID = """Title: settle
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 2
+No. Points: 3
+Variables:
+\t0\ttime\ttime
+\t1\tv(xa.vb1)\tvoltage
+Values:
+ 0\t8.95e-07
+\t1.80
+ 1\t9.00e-07
+\t1.85
+ 2\t9.05e-07
+\t1.86
+"""
+
+
+def test_points_are_read_at_the_sample_times(tmp_path):
+    path = tmp_path / "settle.raw"
+    path.write_text(GRID)
+    points = settle.read_points(str(path), [900, 905])
+    assert points[0]["v(xa.vb1)"] == pytest.approx(1.85)
+    assert points[1]["v(xa.vb1)"] == pytest.approx(1.86)
+
+
+def test_a_sample_time_off_the_grid_fails(tmp_path):
+    path = tmp_path / "settle.raw"
+    path.write_text(GRID)
+    with pytest.raises(ValueError):
+        settle.read_points(str(path), [980])

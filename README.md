@@ -103,12 +103,17 @@ Both install the Python packages in `requirements.txt` and build the cosimulated
 
 | target | what it runs |
 |---|---|
-| `make BENCH CORNER=tt` | one bench at one corner (`cal`, `ac`, `wake`, `supply`, `startup`, `loop`, `logic`, `flow`) |
+| `make BENCH CORNER=tt` | one bench of the sign-off at one corner (`cal`, `ac`, `wake`, `headroom`, `supply`, `startup`, `loop`, `logic`, `flow`) |
+| `make BENCH CORNER=tt` | one block bench of `benches/blocks.toml` (`converter`, `detector`, `noise`, `selfheat`, `logic_power`, `unit_cell_1`, `unit_cell_2`), run in `build/blocks/BENCH` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`slow_hot`, `fast_cold`, `fast_hot_low`, `passive_slow`, `passive_fast` in `benches/blocks.toml`) |
+| `make layout` | both unit cells drawn into `build/gds/` by KLayout, and their schematics less the estimated wire loads into `build/schematic/` for LVS |
+| `make layout-png` | the layout pictures `doc/unit_cell_1.png` and `doc/unit_cell_2.png` |
 | `make signoff` | the whole sign-off, `signoff run signoff/almgain.toml` |
 | `make pending` | the rows and parts not met yet |
 
-`.ci/run` installs what it uses, builds the logic, runs `make test`, runs `signoff run` on every
-configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs what it uses, builds the logic and the layouts, runs `make test`, runs
+`signoff run` on every configuration in `signoff/` (`almgain.toml`, `unit_cell_1.toml`,
+`unit_cell_2.toml`), and prints `signoff/pending`.
 
 ## Repository
 
@@ -118,6 +123,7 @@ configuration in `signoff/`, and prints `signoff/pending`.
 | `rtl/` | `cal_logic.sv`, its d_cosim wrapper, the Icarus testbench and its runner |
 | `benches/` | ngspice decks and the command benches' scripts, with the measurement code |
 | `flow/` | the OpenROAD flow configuration, SDC and script for the logic |
-| `signoff/` | `almgain.toml`, the locked `almgain.limits.toml`, `pending` |
+| `layout/` | the KLayout script that draws both unit cells, and the one that draws their pictures |
+| `signoff/` | `almgain.toml`, the locked `almgain.limits.toml`, the unit cells' `unit_cell_1.toml` and `unit_cell_2.toml`, `pending` |
 | `tests/` | tests of the measurement code, planted faults (`tests/faults/`) |
-| `doc/` | design review table, design notes |
+| `doc/` | design review table, design notes, layout pictures |
