@@ -681,5 +681,5 @@ benches holds. Two findings stay open in the pending list. At 2.375 V and 85 C
 to 4 to 5 mV/dB, so a 1.5 mV offset is worth about 0.3 dB there. At fast_cold the detector
 draws 5.66 mA against its 5 mA budget. Cell 1 at slow_hot holds only 7.6 dB of gain in its
 bench, whose steering bases sit 0.5 V below vcc whatever the temperature: Q3 is near
-saturation there, as the headroom bench shows for Q3 of cell 1 at 85 C. The converter and
+saturation there, as the headroom bench shows for Q3 of cell 1 at 85 C. The converter, supply and
 headroom benches were not run at the crossings in this work.

@@ -2,10 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the requirements and the plan,
-and a second set of cases was raised later by reading the plan and the specification. The table
+a second set of cases was raised later by reading the plan and the specification, and the first
+circuit and the revised plan were reviewed once more. The table
 keeps each finding, its severity, the fix taken in the design, and the run that covers it. The
 status says what the run showed at the time of writing. Every run named here is a schematic
-simulation in ngspice.
+simulation in ngspice, except the unit cells' own configurations, which simulate the extracted
+cells.
 
 Findings of the first review
 ----------------------------
@@ -161,3 +163,133 @@ Cases of the second review
        every power-down aborts a search, drops done and leads to a proper wake.
      - Icarus testbench case with an 18 ns low pulse between clock edges: the search is aborted
        and done drops.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read as netlists and waveforms and its CI run repeated on a clean
+clone. Each finding is answered below. The figures named here come from the whole CI run that
+README's results table names, unless a run is named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and status
+   * - RV-1
+     - Control range 15.7, 11.7 and 9.4 dB at 8 GHz at codes 0, 16 and 31 (tt), limited by the
+       DC steering law with the units' emitter resistance.
+     - high
+     - The converter block bench fitted Iu RE / VT = 1.58 to 1.78. The converter's half-swing is
+       3.2 to 3.5 VT (720 uA tail, 1 um mirror fingers at every corner), the output pair four
+       units a side, Q4 returned through a decoupled resistor.
+     - Converter bench (``make converter``) at three corners; ac bench range at 8 GHz in CI:
+       @RANGE@. @RANGE_STATUS@
+   * - RV-2
+     - The corners alone used the whole trim range.
+     - high
+     - Q2 of both cells split into separate units (gain sigma 0.52 to 0.15 to 0.22 dB), LSB of
+       19 uA (+3.1 to +3.5 and -3.8 to -4.4 dB about code 16), and the written budget in the
+       design notes.
+     - Trim range budget in the design notes; cal bench in CI: @CAL@. @CAL_STATUS@
+   * - RV-3
+     - npn13G2 above 1.5 V at fast_hot in every gain state, and Q3 of cell 1 at 0.39 V at code
+       31 there.
+     - high
+     - Q4 returns through 110 ohm and 44 ohm decoupled by 1 pF and 2.4 pF, the common-mode drop
+       is PTAT, the replicas copy the collector networks at the cells' density.
+     - Headroom bench (rows headroom_max and headroom_min) in CI: @HEADROOM@. @HEADROOM_STATUS@
+   * - RV-4
+     - Calibrated gain 0.4 to 0.8 dB low, trip near 8.7 dB at tt.
+     - high
+     - Tap of 37/13 (9.085 dB) centres (1 + Gamma_in), compression and quantisation at tt;
+       cascoded preamplifiers with eight input units, a follower before the rectifiers, a hold
+       per half-cycle. Slope 13.8 to 17.2 mV/dB, not 27; residue 0.88 dB from measured terms.
+     - Detector bench (``make detector``) and cal bench: mean calibrated gain 9.00 dB over 10
+       tt samples (cal helper's run, design notes). The slope and the offset phase stay open.
+   * - RV-5
+     - cal_gain had no bench.
+     - high
+     - The cal bench of the plan, 10 samples a corner, in CI.
+     - Built in the previous work; cal_gain in CI: @CAL@.
+   * - RV-6
+     - ac had no figure at slow_cold and fast_hot, loop none at tt and fast_hot, and the sweep
+       covered vctrl 0 and 2 V only.
+     - high
+     - ac: one wake transient a code, 27 states of vctrl 0 to 2 V in 0.25 V steps at codes 0, 16
+       and 31, each with its own operating point from six option sets. loop: selft = 0 on the
+       bench's diode loads.
+     - ac and loop in CI: @AC_CORNERS@.
+   * - RV-7
+     - t_rewake 79.4 ns at slow_cold.
+     - medium
+     - Faster replica loops (output PMOS doubled, degeneration halved, loop 2's Miller matched to
+       loop 1's), and the converter's own settling (conv2 work, see design notes).
+     - Wake bench in CI: @REWAKE@. @REWAKE_STATUS@
+   * - RV-8
+     - Self-heating not simulated.
+     - medium
+     - ``benches/selfheat.sp`` applies the kit's selft = 1 rise as dtemp: cells alone +19 to
+       +24% current, cells and density-matched replicas together within 1.6%, so the schematic
+       benches keep selft = 0 on both sides.
+     - ``make selfheat`` at tt and fast_hot, recorded in the design notes. Closed.
+   * - RV-9
+     - NF 15.3 to 17.8 dB, two thirds from cell 1.
+     - medium
+     - Base stopper of cell 1 halved to 25 ohm (-0.28 dB). Q1 of cell 1 as two units (-0.45 dB)
+       needs the replica follower rescaled and is not applied.
+     - ``make noise`` at three corners: NF 15.9 to 16.2 dB, contributors in the design notes.
+       Closed as recorded.
+   * - RV-10
+     - The detector block bench and the logic power bench ran from a private configuration.
+     - low
+     - Both run from ``benches/blocks.toml`` (``make detector``, ``make logic_power``), with the
+       converter, noise, self-heating and unit-cell benches and the crossing corners.
+     - logic_power at tt from the committed configuration: 12.9 uA idle, 65.1 uA during a
+       search. Closed.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and status
+   * - DR-11
+     - A half-swing sized from Iu RE = 1.1 VT gives about 12 dB, not 23.
+     - high
+     - Half-swing sized from the fitted law (3.4 VT at tt), Q4's headroom rechecked at 85 C.
+     - Converter bench and ac range: as RV-1.
+   * - DR-12
+     - With 14 mV/dB the random term is 0.32 dB and the total 1.08 dB.
+     - high
+     - Random term cut by the rebuilt preamplifiers and holds (0.28 dB at 3 sigma); measured
+       total 0.88 dB. The slope stays at 13.8 to 17.2 mV/dB and the offset phase is not built.
+     - Cal bench trip points at tt (design notes). Open on the slope.
+   * - DR-13
+     - Q3 saturates at 85 C at the highest code, and a replica Q3 with a copied collector
+       network carries 1/a times the current.
+     - high
+     - Q4's collector through a decoupled resistor, replica networks scaled by their currents,
+       the headroom bench prints the lowest Vce too.
+     - Headroom bench in CI: as RV-3.
+   * - DR-14
+     - A clock gate enabled by the synchronised en alone stops the search before it is aborted.
+     - medium
+     - Not taken in this work: the logic's clock tree and gate are the subject of the disabled
+       current with the logic, which stays open.
+     - Pending (logic_supply_current).
+   * - DR-15
+     - The supply bench does not count the logic.
+     - medium
+     - Not taken in this work, as DR-14.
+     - Pending (logic_supply_current).
