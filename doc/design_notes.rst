@@ -26,9 +26,9 @@ Self-heating of npn13G2
    "temperature limiting function received NaN" at zero current, which every power-down state
    has, and at fast_hot in the replica loops. Every npn13G2 instance sets ``selft=0``. The unit
    cells' own heating (up to about 20 K in the second stage's Q2 by the kit's thermal resistance)
-   is therefore not simulated. The replica loop holds the current of the unit cell against its
-   replica, not the cell's own junction temperature, so a real cell runs warmer and draws more
-   current than simulated. The start-up calibration trims the gain that results.
+   is therefore not simulated in the benches. The self-heating deck of the second circuit (see
+   Self-heating below) applies it and shows that the density-matched replica heats as the cells
+   do.
 
 Replica loop margin
    The first replica loop (Miller capacitor of 0.5 pF, 4 kohm pull-down, 10 pF on the bias node)
@@ -354,16 +354,16 @@ signoff/unit_cell_1.toml`` and ``signoff/unit_cell_2.toml`` (extracted, capacita
      - cell_range at 8 GHz (tt, slow_cold, fast_hot)
    * - unit_cell_1
      - 5070 um2
-     - 120 fF in all
+     - 81.5 fF in all
      - 7.6 fF
      - 13.6 fF
-     - 31.6, 41.7, 21.9 dB
+     - 31.5, 41.7, 21.9 dB
    * - unit_cell_2
      - 12600 um2
      - 169 fF in all
      - 19.8 fF
      - 31.5 fF
-     - 33.6, 41.0, 26.7 dB
+     - 31.4, 41.0, 26.7 dB
 
 The cell benches (``benches/unit_cell_1.sp``, ``unit_cell_2.sp``) hold each cell's current at
 its PTAT design value with a servo filtered by 1 F, drive it from its real source impedance and
@@ -622,8 +622,12 @@ Calibrated gain (cal_gain, attempt 2)
    match_db (the magnitude of 1 + Gamma_in at the pilot, in dB) and trip_ratio_db. In fast_hot sample 2
    the gain at code 16 was 12.0 dB and the search called every step high, 12.02, 10.17, 9.20,
    8.65 and 8.36 dB at the pilot, so its trip lies below 8.77 dB in ratio terms, at least
-   0.18 dB under the lowest tt sample, and the search ended at code 0. The cause is not found.
-   The figures of the whole CI run are in README.
+   0.18 dB under the lowest tt sample, and the search ended at code 0. The cause is not found. In the whole CI run (10 samples a
+   corner, the final gain path) the calibrated gain was 8.91 to 9.21 dB at tt, 9.01 to 10.09 dB
+   at slow_cold and 8.36 to 8.90 dB at fast_hot, and fast_hot sample 2 ended at code 1 with
+   8.47 dB. Slow_cold sample 9 ended at code 26 with its trip at 9.50 dB and 10.09 dB after
+   calibration, over the row by 0.09 dB. At slow_cold the input match adds about +0.15 dB where
+   the tap takes -0.12 dB, and the trip spreads more there than at tt, so the row stays open.
 
 Crossings
 ---------
@@ -632,8 +636,8 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 ranges (``make crossings``, corners in ``benches/blocks.toml``): slow_hot (ss, 2.375 V, 85 C,
 passives and HBT wcs), fast_cold (ff, 2.625 V, -40 C, bcs), fast_hot_low (ff, 2.375 V, 85 C,
 bcs), passive_slow (tt transistors, res and cap wcs, HBT bcs) and passive_fast (res and cap bcs,
-HBT wcs). Figures are schematic, except the unit-cell benches, which simulate the extracted
-cells.
+HBT wcs). Every figure is from the schematic, the unit-cell benches included, because
+``benches/blocks.toml`` names no layout.
 
 .. list-table::
    :header-rows: 1

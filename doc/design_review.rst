@@ -188,34 +188,34 @@ README's results table names, unless a run is named in the row.
        3.2 to 3.5 VT (720 uA tail, 1 um mirror fingers at every corner), the output pair four
        units a side, Q4 returned through a decoupled resistor.
      - Converter bench (``make converter``) at three corners; ac bench range at 8 GHz in CI:
-       @RANGE@. @RANGE_STATUS@
+       36.3, 31.4 and 40.7 dB at tt, slow_cold and fast_hot. Met on the schematic; the whole-chip benches do not yet simulate the extracted cells (pending).
    * - RV-2
      - The corners alone used the whole trim range.
      - high
      - Q2 of both cells split into separate units (gain sigma 0.52 to 0.15 to 0.22 dB), LSB of
        19 uA (+3.1 to +3.5 and -3.8 to -4.4 dB about code 16), and the written budget in the
        design notes.
-     - Trim range budget in the design notes; cal bench in CI: @CAL@. @CAL_STATUS@
+     - Trim range budget in the design notes; cal bench in CI: 8.91 to 9.21 dB at tt, 9.01 to 10.09 dB at slow_cold, 8.36 to 8.90 dB at fast_hot. Open: one slow_cold sample lands 0.09 dB over the row.
    * - RV-3
      - npn13G2 above 1.5 V at fast_hot in every gain state, and Q3 of cell 1 at 0.39 V at code
        31 there.
      - high
      - Q4 returns through 110 ohm and 44 ohm decoupled by 1 pF and 2.4 pF, the common-mode drop
        is PTAT, the replicas copy the collector networks at the cells' density.
-     - Headroom bench (rows headroom_max and headroom_min) in CI: @HEADROOM@. @HEADROOM_STATUS@
+     - Headroom bench (rows headroom_max and headroom_min) in CI: highest 1.35, 1.35 and 1.41 V, lowest conducting 0.559, 0.562 and 0.377 V at tt, slow_cold and fast_hot. headroom_max met; headroom_min open at fast_hot, where Q3 of cell 1 sits at 0.377 V at code 31 with cal high.
    * - RV-4
      - Calibrated gain 0.4 to 0.8 dB low, trip near 8.7 dB at tt.
      - high
      - Tap of 37/13 (9.085 dB) centres (1 + Gamma_in), compression and quantisation at tt;
        cascoded preamplifiers with eight input units, a follower before the rectifiers, a hold
        per half-cycle. Slope 13.8 to 17.2 mV/dB, not 27; residue 0.88 dB from measured terms.
-     - Detector bench (``make detector``) and cal bench: mean calibrated gain 9.00 dB over 10
-       tt samples (cal helper's run, design notes). The slope and the offset phase stay open.
+     - Detector bench (``make detector``) and cal bench: 8.91 to 9.21 dB after calibration over
+       10 tt samples in CI. The slope and the offset phase stay open.
    * - RV-5
      - cal_gain had no bench.
      - high
      - The cal bench of the plan, 10 samples a corner, in CI.
-     - Built in the previous work; cal_gain in CI: @CAL@.
+     - Built in the previous work; cal_gain in CI: 8.91 to 9.21 dB at tt, 9.01 to 10.09 dB at slow_cold, 8.36 to 8.90 dB at fast_hot.
    * - RV-6
      - ac had no figure at slow_cold and fast_hot, loop none at tt and fast_hot, and the sweep
        covered vctrl 0 and 2 V only.
@@ -223,13 +223,13 @@ README's results table names, unless a run is named in the row.
      - ac: one wake transient a code, 27 states of vctrl 0 to 2 V in 0.25 V steps at codes 0, 16
        and 31, each with its own operating point from six option sets. loop: selft = 0 on the
        bench's diode loads.
-     - ac and loop in CI: @AC_CORNERS@.
+     - ac and loop in CI: ac gives figures at every corner (flatness 0.24, 1.34 and 1.38 dB, input return loss 11.0, 11.9 and 9.88 dB over all 27 states) and loop at every corner (77.7, 80.7 and 76.5 deg, cell_bias 59.7, 64.3 and 56.1 deg). Closed for these benches; the supply bench's transient stops at fast_hot (idd_off pending).
    * - RV-7
      - t_rewake 79.4 ns at slow_cold.
      - medium
      - Faster replica loops (output PMOS doubled, degeneration halved, loop 2's Miller matched to
-       loop 1's), and the converter's own settling (conv2 work, see design notes).
-     - Wake bench in CI: @REWAKE@. @REWAKE_STATUS@
+       loop 1's), and trim DAC sinks of 1 um so that its reference node settles in about 15 ns.
+     - Wake bench in CI: 33.4, 50.4 and 24.4 ns at tt, slow_cold and fast_hot. Open at slow_cold by 0.45 ns, now set by the ramp of vb1 and vb2 at -40 C.
    * - RV-8
      - Self-heating not simulated.
      - medium

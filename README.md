@@ -26,64 +26,60 @@ ngspice through d_cosim on Icarus, behind the kit's standard cells.
 
 ## Results
 
-Every figure below comes from the schematic (transistor netlists, no layout yet) in ngspice, from
-the whole sign-off run `signoff run signoff/almgain.toml` of CI (run in `build/signoff/almgain`),
-at the corners of the specification. Rows that are not met stand in `signoff/pending` with their
-reason, and CI prints that list.
+Every figure below comes from the whole CI run (`.ci/run` on a clean clone of commit 30ac81a,
+`signoff run` on each configuration in `signoff/`) at the corners of the specification. The rows
+of `signoff/almgain.toml` are simulated on the schematic (transistor netlists with estimated wire
+loads), and the unit cells' own rows on their extracted layouts. Rows that are not met stand in
+`signoff/pending` with their reason, and CI prints that list.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| main_tt, main: gain after wake and calibration at 4 GHz (at the pilot) | 8 to 10 dB | 8.79 dB | 8.78 dB | 8.34 dB | met |
-| cal_gain: small-signal gain after calibration, 10 mismatch samples | 8 to 10 dB | 8.65 to 9.09 dB | 7.99 to 9.42 dB | 8.34 to 9.43 dB | open at slow_cold |
-| t_cal: enable to calibrated gain within 0.5 dB | at most 1 us | 0.34 us | 0.34 us | 0.39 us | met |
-| t_rewake: re-enable with a held code | at most 50 ns | 49.4 ns | 79.4 ns | 41.4 ns | open at slow_cold |
-| idd_on: enabled current, worst state | at most 40 mA | 31.0 mA | | | met (tt, as the row asks) |
-| idd_off: disabled current at 85 C, logic as d_cosim | at most 10 uA | 1.65 uA | 1.48 uA | 1.97 uA | met, logic left out |
-| bias_start: enable to PTAT current within 2% | at most 20 ns | 7.3 ns | 13.2 ns | 8.0 ns | met |
+| main_tt, main: gain after wake and calibration at 4 GHz (at the pilot) | 8 to 10 dB | 8.96 dB | 9.19 dB | 8.33 dB | met |
+| cal_gain: small-signal gain after calibration, 10 mismatch samples | 8 to 10 dB | 8.91 to 9.21 dB | 9.01 to 10.09 dB | 8.36 to 8.90 dB | open at slow_cold (pending) |
+| t_cal: enable to calibrated gain within 0.5 dB | at most 1 us | 0.34 us | 0.57 us | 0.44 us | met |
+| t_rewake: re-enable with a held code | at most 50 ns | 33.4 ns | 50.4 ns | 24.4 ns | open at slow_cold (pending) |
+| idd_on: enabled current, worst state | at most 40 mA | 33.6 mA | | | met (tt, as the row asks) |
+| idd_off: disabled current at 85 C, logic as d_cosim | at most 10 uA | 1.64 uA | 1.48 uA | no figure: the transient stops | open at fast_hot (pending) |
+| bias_start: enable to PTAT current within 2% | at most 20 ns | 7.29 ns | 13.2 ns | 8.01 ns | met |
 | bias_ramp: current after a 10 us supply ramp | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
+| flatness, 2 to 12 GHz at maximum gain | at most 1.5 dB | 0.24 dB | 1.34 dB | 1.38 dB | met |
+| gain_range at 8 GHz | at least 20 dB | 36.3 dB | 31.4 dB | 40.7 dB | met |
+| input_rl, 2 to 12 GHz, every gain state | at least 8 dB | 11.0 dB | 11.9 dB | 9.88 dB | met |
+| bias_loop: phase margin | at least 45 deg | 77.7 deg | 80.7 deg | 76.5 deg | met |
+| cell_bias_loop: phase margin | at least 45 deg | 59.7 deg | 64.3 deg | 56.1 deg | met |
+| headroom_max: highest Vce of any npn13G2 (project row) | at most 1.5 V | 1.35 V | 1.35 V | 1.41 V | met |
+| headroom_min: lowest Vce of a conducting npn13G2 (project row) | at least 0.5 V | 0.559 V | 0.562 V | 0.377 V | open at fast_hot (pending) |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | flow_routing, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, 0.532 ns, 0.103 ns | | | met |
-| flatness, 2 to 12 GHz at maximum gain | at most 1.5 dB | 0.82 dB | not measured | not measured | open |
-| gain_range at 8 GHz | at least 20 dB | 9.43 dB | not measured | not measured | open |
-| input_rl, 2 to 12 GHz | at least 8 dB | 11.1 dB | not measured | not measured | open |
-| bias_loop: phase margin | at least 45 deg | not measured | 80.7 deg | not measured | open |
-| cell_bias_loop: phase margin | at least 45 deg | not measured | 59.0 deg | not measured | open |
-| model_match | at most 0.5 dB | no model yet | | | open |
+| model_match | at most 0.5 dB | no model yet | | | open (pending) |
+| unit_cell_1 cell_range: gain at 8 GHz, steering on less off, extracted (project row) | at least 10 dB | 31.5 dB | 41.7 dB | 21.9 dB | met |
+| unit_cell_2 cell_range, as above | at least 10 dB | 31.4 dB | 41.0 dB | 26.7 dB | met |
 
-Every figure in this table is from the CI run of `signoff run signoff/almgain.toml` on a clean
-clone of the commit that added the cal bench's figures to the pending list (schematic, no layout).
-A second whole CI run on the next commit, which changed only documents and the measurement code's
-file reader, gave the same figures. The wake bench reads its gain at the -20 dBm pilot, and the cal bench
-reads the small-signal gain after the pilot steps down to -40 dBm. Both read the tone's amplitude
-by a least-squares fit to the simulator's own time points; the wake figures of earlier runs
-(8.61, 8.60 and 8.16 dB) came from an interpolated envelope that read about 0.18 dB low. The cal
-bench also prints each sample's code, its gain at code 16 before calibration and the comparator's
-trip point (see the design notes). The ac sweep covers codes 0, 16 and 31 at vctrl 0 V and 2 V,
-and at slow_cold and fast_hot one of its operating points does not converge, so the sweep's
-figures are not measured there. An earlier run of the same supply deck gave 4.0, 2.3 and 7.9 uA
-for idd_off: the 150 ns window after en falls still holds some of the power-down decay. The
-disabled current counts the analog blocks only. The routed logic on standard-cell transistors
-draws a further 12.9 uA at tt and 17.4 uA at fast_hot with the clock running
-(`benches/logic_power.sp`, about 30 CPU minutes a corner, run from a private configuration),
-which breaks the limit and stands in the pending list.
+The wake bench reads its gain at the -20 dBm pilot, and the cal bench reads the small-signal gain
+after the pilot steps down to -40 dBm, each from a least-squares fit of the tone to the
+simulator's own time points. The ac sweep covers vctrl 0 to 2 V in 0.25 V steps at codes 0, 16 and
+31 (27 states a corner). The headroom rows are the project's own: the highest collector-emitter
+voltage of any npn13G2 and the lowest of any conducting one, over codes 0, 16 and 31, vctrl 0, 1
+and 2 V, cal high and low, and power-down. The disabled current counts the analog blocks only: the
+routed logic on standard-cell transistors draws a further 12.9 uA at tt with the clock running
+(`make logic_power`, about 30 CPU minutes a corner), which breaks the limit and stands in the
+pending list. The unit cells measure 5070 um2 and 12600 um2 and carry 81.5 fF and 169 fF of
+extracted wiring capacitance.
 
-Run times of the benches in that whole run (8 cores, one ngspice thread for each run, so each
-time is close to that run's CPU time):
+Run times of the benches in that whole run (8 cores, one ngspice thread for each run, so each time
+is close to that run's CPU time; the ac bench runs two states at a time):
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| cal, each of 10 samples | 5 min 46 s to 6 min 21 s | 7 min 17 s to 7 min 56 s | 5 min 51 s to 7 min 41 s |
-| wake | 10 min 44 s | 12 min 52 s | 11 min 6 s |
-| ac | 2 min 42 s | 6 min 41 s | 5 min 5 s |
-| supply | 3 min 32 s (and 3 min 19 s at 85 C) | 3 min 35 s at 85 C | 3 min 34 s at 85 C |
-| loop | 1 min 41 s | 10 s | 1 min 33 s |
-| startup | 22 s | 24 s | 23 s |
-| logic | under 1 s | | |
-| flow | 3 min 24 s | | |
+| cal, each of 10 samples | 6 min 45 s to 7 min 48 s | 8 min 42 s to 12 min 30 s | 6 min 36 s to 8 min 19 s |
+| ac (27 states, two at a time) | 6 min 26 s | 2 min 6 s | 23 min 15 s |
+| headroom (19 states) | 9 min 6 s | 2 min 58 s | @HRFH@ |
+| wake | 12 min 14 s | 14 min 43 s | 12 min 4 s |
+| supply | 3 min 40 s (and 3 min 33 s at 85 C) | 3 min 35 s at 85 C | 2 min 28 s at 85 C, stopped |
+| loop, startup | 3 s, 18 s | 9 s, 22 s | 7 s, 19 s |
+| flow, logic | 3 min 26 s, under 1 s | | |
 
-The cal bench's 30 samples take 205 of the run's 276 CPU minutes. The whole CI run took 40 minutes
-of wall time on 8 cores, with the two planted faults (26 s). On a 2-core machine the same run
-would take about two and a half hours, longer than CI allows.
+The whole CI run started at 06:54 UTC and its sign-off of `almgain.toml` was still running its last headroom state at 07:52 UTC, so it takes about an hour of wall time on 8 cores. On a 2-core machine the same run would take well over two hours, longer than CI allows.
 
 ## Getting started
 
