@@ -73,13 +73,13 @@ is close to that run's CPU time; the ac bench runs two states at a time):
 |---|---|---|---|
 | cal, each of 10 samples | 6 min 45 s to 7 min 48 s | 8 min 42 s to 12 min 30 s | 6 min 36 s to 8 min 19 s |
 | ac (27 states, two at a time) | 6 min 26 s | 2 min 6 s | 23 min 15 s |
-| headroom (19 states) | 9 min 6 s | 2 min 58 s | @HRFH@ |
+| headroom (19 states) | 9 min 6 s | 2 min 58 s | 23 min 3 s |
 | wake | 12 min 14 s | 14 min 43 s | 12 min 4 s |
 | supply | 3 min 40 s (and 3 min 33 s at 85 C) | 3 min 35 s at 85 C | 2 min 28 s at 85 C, stopped |
 | loop, startup | 3 s, 18 s | 9 s, 22 s | 7 s, 19 s |
 | flow, logic | 3 min 26 s, under 1 s | | |
 
-The whole CI run started at 06:54 UTC and its sign-off of `almgain.toml` was still running its last headroom state at 07:52 UTC, so it takes about an hour of wall time on 8 cores. On a 2-core machine the same run would take well over two hours, longer than CI allows.
+The whole CI run took 61 minutes of wall time on 8 cores, of which the spec check of `almgain.toml` took 3586 s and the two planted faults 25 s; both unit-cell configurations ended SIGNOFF PASS (the layout fault caught by LVS). That run ended SIGNOFF FAIL for `almgain.toml`, because cal_gain at slow_cold and idd_off at fast_hot failed without a pending row; the next commit lists both, and no whole run has been repeated on it. On a 2-core machine the same run would take well over two hours, longer than CI allows.
 
 ## Getting started
 
