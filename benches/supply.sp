@@ -43,6 +43,8 @@ XBcmp cmp_load cmp vddd 0 sg13g2_buf_1
 set num_threads=1
 save i(VCC) i(VDD)
 tran 0.5n 2270n 0 0.5n uic
+* A transient that stops early leaves every later measure at zero, so no figure is printed then.
+let tlast = time[length(time) - 1]
 meas tran icc0 avg i(VCC) from=170.0n to=270.0n
 meas tran idd0 avg i(VDD) from=170.0n to=270.0n
 let on0 = -(icc0 + idd0)*1000
@@ -80,10 +82,14 @@ let on_ma = on0
 foreach k 1 2 3 4 5 6 7
   let on_ma = (on_ma + on$k + abs(on_ma - on$k))/2
 end
-echo "on_ma = $&on_ma"
+if tlast gt 2.2699e-6
+  echo "on_ma = $&on_ma"
+end
 meas tran iccoff avg i(VCC) from=2120.0n to=2270.0n
 meas tran iddoff avg i(VDD) from=2120.0n to=2270.0n
 let off_ua = -(iccoff + iddoff)*1e6
-echo "off_ua = $&off_ua"
+if tlast gt 2.2699e-6
+  echo "off_ua = $&off_ua"
+end
 .endc
 .end
