@@ -7,12 +7,10 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import headroom  # noqa: E402
 import settle  # noqa: E402
 
 VCTRL = [0.25 * step for step in range(9)]
-PROBES = {"q2_cell1": [f"q.xa.x1.xq2{unit}.qnpn13g2" for unit in "abcd"],
-          "q2_cell2": [f"q.xa.x2.xq2{unit}.qnpn13g2" for unit in "abcdefgh"],
-          "q3_cell1": ["q.xa.x1.xq3a.qnpn13g2"], "q4_cell1": ["q.xa.x1.xq4a.qnpn13g2"]}
 BIAS_SPREAD = 0.02
 WORKERS = 2
 PROBE_LINE = re.compile(r"^@(\S+)\[ic\]\s*=\s*(\S+)", re.M)
@@ -25,11 +23,27 @@ def ac_states():
     return [(0, v, 0, 1) for v in up] + [(16, v, 0, 1) for v in down] + [(31, v, 0, 1) for v in up]
 
 
-def read_probes(log):
+def probe_groups(devices):
+    """Devices of each probed group, found by their nodes, because the extracted cells number their devices."""
+    groups = {"q2_cell1": [], "q2_cell2": [], "q3_cell1": [], "q4_cell1": []}
+    for name, (collector, _, emitter) in devices.items():
+        if emitter == "xa.x1.e2":
+            groups["q2_cell1"].append(name)
+        elif emitter == "xa.x2.e2":
+            groups["q2_cell2"].append(name)
+        elif emitter == "xa.x1.s":
+            groups["q4_cell1" if collector == "xa.x1.c4" else "q3_cell1"].append(name)
+    for key, names in groups.items():
+        if not names:
+            raise RuntimeError(f"no device of {key} in the netlist")
+    return groups
+
+
+def read_probes(log, groups):
     """Collector current of each probed group at the operating point of one state."""
     found = {name.lower(): float(value) for name, value in PROBE_LINE.findall(log)}
     try:
-        return {key: sum(found[device] for device in devices) for key, devices in PROBES.items()}
+        return {key: sum(found[device] for device in devices) for key, devices in groups.items()}
     except KeyError as error:
         raise RuntimeError(f"no operating-point current for {error}") from error
 
@@ -61,7 +75,8 @@ def main():
             settled += settle.settle(folder, root, header, netlist, group, log=f"settle_{code}.log")
         with open(os.path.join(root, "benches", "ac_sweep.sp")) as handle:
             template = handle.read()
-        probes = " ".join(f"@{device}[ic]" for devices in PROBES.values() for device in devices)
+        groups = probe_groups(headroom.core_devices(netlist, root))
+        probes = " ".join(f"@{device}[ic]" for devices in groups.values() for device in devices)
 
         def run_state(state, voltages):
             code, vctrl = state[0], state[1]
@@ -76,7 +91,7 @@ def main():
 
             log, method = settle.run_operating_point(folder, f"ac_{name}", deck_for)
             print(f"ac: code {code}, vctrl {vctrl:g} V: operating point by method {method}", file=sys.stderr)
-            return read_probes(log), method
+            return read_probes(log, groups), method
 
         # Run two states at a time, each in its own single-threaded ngspice, because a state whose
         # Newton loops can take minutes before a later option set converges.

@@ -16,20 +16,23 @@ PRINT_GROUP = 8
 
 # In power-down the bases of Q1 and Q2 and of their replicas are pulled to gnd, so their
 # collectors may rise towards vcc. A base held at low impedance is allowed the full supply from
-# collector to emitter, and only in that state.
-EXEMPT_OFF = (
-    (re.compile(r"q\.xa\.x1\.xq1\."), "cell 1 Q1, base pulled to gnd through Rterm and vb1"),
-    (re.compile(r"q\.xa\.x1\.xq2[a-z]\."), "cell 1 Q2 units, bases on the grounded follower emitter"),
-    (re.compile(r"q\.xa\.x2\.xq1[a-z]\."), "cell 2 Q1 units, bases pulled to gnd through Rb2 and vb2"),
-    (re.compile(r"q\.xa\.x2\.xq2[a-z]\."), "cell 2 Q2 units, bases on the grounded follower emitter"),
-    (re.compile(r"q\.xa\.xb\.xq1r[12]\."), "replica followers in cell_bias, bases pulled to gnd with vb1d and vb2d"),
-    (re.compile(r"q\.xa\.xb\.xq2r[12]\."), "replica Q2 in cell_bias, bases on the grounded replica follower emitters"),
-)
+# collector to emitter, and only in that state. The bases are named by node, because the
+# extracted cells number their devices (x8, x16) where the schematic names them.
+EXEMPT_OFF = {
+    "xa.b1": "cell 1 Q1, base pulled to gnd through Rterm and vb1",
+    "xa.x1.e2b": "cell 1 Q2 units, bases on the grounded follower emitter",
+    "xa.b2": "cell 2 Q1 units, bases pulled to gnd through Rb2 and vb2",
+    "xa.x2.e2b": "cell 2 Q2 units, bases on the grounded follower emitter",
+    "xa.xb.b1r1": "replica follower of cell 1 in cell_bias, base pulled to gnd with vb1d",
+    "xa.xb.b1r2": "replica follower of cell 2 in cell_bias, base pulled to gnd with vb2d",
+    "xa.xb.e2br1": "replica Q2 of cell 1 in cell_bias, base on the grounded replica follower emitter",
+    "xa.xb.e2br2": "replica Q2 of cell 2 in cell_bias, base on the grounded replica follower emitter",
+}
 
 
-def exempt_off(name):
-    """True for a device whose base is held at gnd in power-down."""
-    return any(pattern.match(name) for pattern, _ in EXEMPT_OFF)
+def exempt_off(base):
+    """True for a device whose base node is held at gnd in power-down."""
+    return base in EXEMPT_OFF
 
 
 def headroom_groups():
@@ -141,11 +144,11 @@ def node_voltage(voltages, node):
 def extremes(devices, currents, voltages, state):
     """Highest Vce of any device and lowest Vce of a conducting one, in one state."""
     high, low = None, None
-    for name, (collector, _, emitter) in devices.items():
+    for name, (collector, base, emitter) in devices.items():
         if name not in currents:
             raise RuntimeError(f"{name} has no collector current")
         vce = node_voltage(voltages, collector) - node_voltage(voltages, emitter)
-        if state[3] or not exempt_off(name):
+        if state[3] or not exempt_off(base):
             if high is None or vce > high[0]:
                 high = (vce, name)
         if currents[name] > CONDUCTING_A and (low is None or vce < low[0]):
@@ -212,8 +215,8 @@ def main():
     if lowest is None:
         print("headroom: no conducting npn13G2 in any state", file=sys.stderr)
         return 1
-    for _, reason in EXEMPT_OFF:
-        print(f"headroom: exempt in power-down only, {reason}", file=sys.stderr)
+    for base, reason in EXEMPT_OFF.items():
+        print(f"headroom: exempt in power-down only, base {base}, {reason}", file=sys.stderr)
     with open(os.path.join(folder, "headroom.txt"), "w") as handle:
         handle.write("\n".join(report) + "\n")
     print(f"highest Vce {highest[0]:.3f} V in {highest[1]}, {highest[2]}")

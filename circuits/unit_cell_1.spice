@@ -30,11 +30,6 @@ XQ4d c4 vsteer_n s gnd npn13G2 Nx=1 selft=0
 
 * bypass collector load
 * Q4 returns to vcc through a decoupled resistor, so the common-mode level can sit high enough for Q3 at code 31 while Q4 stays below 1.4 V at maximum gain.
-XRq4 vcc c4 gnd rppd w=4u l=1.5u             ; 110 ohm
+XRq4 vcc c4 gnd rppd w=4u l=1.5u             ; 115 ohm
 XCq4 c4 gnd cap_cmim w=26u l=26u              ; 1 pF decouples the bypass collector
-
-* wire loads
-XCw1 e1 gnd cparasitic c=5f
-XCw2 s gnd cparasitic c=10f
-XCw3 out gnd cparasitic c=15f
 .ends unit_cell_1

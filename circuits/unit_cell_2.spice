@@ -47,11 +47,6 @@ XQ4j c4 vsteer_n s gnd npn13G2 Nx=1 selft=0
 
 * bypass collector load
 * Q4 returns to vcc through a decoupled resistor, so the common-mode level can sit high enough for Q3 at code 31 while Q4 stays below 1.4 V at maximum gain.
-XRq4 vcc c4 gnd rppd w=10u l=1.5u             ; 44 ohm
+XRq4 vcc c4 gnd rppd w=10u l=1.5u             ; 46 ohm
 XCq4 c4 gnd cap_cmim w=40u l=40u              ; 2.4 pF decouples the bypass collector
-
-* wire loads
-XCw1 e1 gnd cparasitic c=8f
-XCw2 s gnd cparasitic c=20f
-XCw3 out gnd cparasitic c=30f
 .ends unit_cell_2

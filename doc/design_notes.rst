@@ -388,16 +388,22 @@ TopMetal1 notch at the bypass capacitor
    against the plate's own TopMetal1. The tab now reaches 2 um into the plate on both axes.
 
 Wire loads and self-heating of the extracted cells
-   The estimated wire loads (cparasitic) stay in ``circuits/unit_cell_*.spice`` for the
-   whole-chip benches, and ``make layout`` writes copies without them (``build/schematic/``)
-   for LVS. The extracted netlist carries only nx for each npn13G2, so the schematic's selft = 0
-   is lost and the extracted cells simulate with the kit's default self-heating, while the
-   replicas in cell_bias do not. A wake run at tt with both cells extracted (a private
-   configuration of the working tree, not committed) ran from power-down to done with gain
-   8.82 dB. The self-heating deck shows that heated cells against an unheated replica carry 19
-   to 24% more current, so the whole-chip benches stay on the schematic until the replicas and
-   the cells share one self-heating setting (pending). The extracted netlists keep every unit
-   as its own device, so each unit keeps its own mismatch draw.
+   The drawn cells no longer carry estimated wire loads, and the whole-chip benches simulate
+   their extraction (``make extract``). The extracted netlist carries only nx for each npn13G2,
+   so the schematic's selft = 0 was lost and the extracted cells would simulate with the kit's
+   default self-heating, while the replicas in cell_bias do not. The self-heating deck shows
+   that heated cells against an unheated replica carry 19 to 24% more current. ``make extract``
+   therefore writes a copy of each extraction with selft = 0 on every npn13G2
+   (``build/extracted/unheated/``), and signoff/almgain.toml names it as the cell's extracted
+   netlist, which the sign-off matches against the schematic. The extracted netlists keep every
+   unit as its own device, so each unit keeps its own mismatch draw, and their devices are
+   numbered (x8, x16) where the schematic names them, so the ac and headroom benches find the
+   devices by their nodes.
+
+   On the extracted cells the ac bench gives flatness 0.56 and 0.68 dB at tt and slow_cold
+   against 0.24 and 1.35 dB with the estimated loads, and gain at code 16 and vctrl 0 V up by
+   0.09 and 0.14 dB (runs ac_tt_x and ac_sc_x of the working tree). The estimated loads were
+   larger than the extracted wiring (81.5 and 169 fF a cell).
 
 Disabled current
 ----------------

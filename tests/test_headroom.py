@@ -95,14 +95,21 @@ def test_prints_cover_every_device_once():
 
 
 def test_only_the_grounded_bases_are_exempt():
-    assert headroom.exempt_off("q.xa.x2.xq2h.qnpn13g2")
-    assert headroom.exempt_off("q.xa.x1.xq1.qnpn13g2")
-    assert not headroom.exempt_off("q.xa.x1.xq3a.qnpn13g2")
-    assert headroom.exempt_off("q.xa.xb.xq1r1.qnpn13g2")
-    assert not headroom.exempt_off("q.xa.xb.xq3r1.qnpn13g2")
-    assert not headroom.exempt_off("q.xa.xp.xq1.qnpn13g2")
+    assert headroom.exempt_off("xa.x2.e2b")
+    assert headroom.exempt_off("xa.b1")
+    assert not headroom.exempt_off("xa.vsteer_p")
+    assert headroom.exempt_off("xa.xb.b1r1")
+    assert not headroom.exempt_off("xa.xb.vcm1")
+    assert not headroom.exempt_off("xa.xp.na")
 
 
-def test_converter_devices_are_never_exempt():
-    for name in ("xqic", "xqir", "xqd1", "xqd2", "xqona", "xqopd"):
-        assert not headroom.exempt_off(f"q.xa.xc.{name}.qnpn13g2")
+def test_converter_bases_are_never_exempt():
+    for base in ("xa.xc.bc", "xa.xc.br", "xa.xc.vtop", "xa.xc.a1", "xa.xc.a2"):
+        assert not headroom.exempt_off(base)
+
+
+def test_extracted_devices_are_exempt_by_their_base():
+    devices = {"q.xa.x1.x16.qnpn13g2": ("xa.x1.s", "xa.x1.e2b", "xa.x1.e2")}
+    voltages = {"v(xa.x1.s)": 2.4, "v(xa.x1.e2)": 0.0}
+    high, _ = headroom.extremes(devices, {"q.xa.x1.x16.qnpn13g2": 0.0}, voltages, (16, 0.0, 0, 0))
+    assert high is None
