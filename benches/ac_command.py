@@ -59,11 +59,7 @@ def check_bias(currents):
 
 
 def main():
-    root = os.getcwd()
-    folder = os.environ["SIGNOFF_DIR"]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    stdcells = settle.stdcell_netlist()
-    settle.write_spiceinit(folder, root)
+    root, folder, header, netlist, stdcells = settle.bench_setup()
     states = ac_states()
     try:
         # Wake the core once for each code and step vctrl alone, because a re-wake of the PTAT core

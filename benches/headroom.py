@@ -157,11 +157,7 @@ def extremes(devices, currents, voltages, state):
 
 
 def main():
-    root = os.getcwd()
-    folder = os.environ["SIGNOFF_DIR"]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    stdcells = settle.stdcell_netlist()
-    settle.write_spiceinit(folder, root)
+    root, folder, header, netlist, stdcells = settle.bench_setup()
     states = headroom_states()
     report = []
     try:

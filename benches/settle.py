@@ -51,6 +51,15 @@ def write_spiceinit(folder, root):
         handle.write("\n".join(lines) + "\n")
 
 
+def bench_setup():
+    """Project root, run folder, header, netlist and standard cells of a command bench, with its start-up file."""
+    root = os.getcwd()
+    folder = os.environ["SIGNOFF_DIR"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    write_spiceinit(folder, root)
+    return root, folder, header, netlist, stdcell_netlist()
+
+
 def run_ngspice(folder, deck, log, timeout=3600):
     """Run one batch deck, keep its log, and fail on any ngspice error."""
     run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True, timeout=timeout)
