@@ -405,6 +405,12 @@ Wire loads and self-heating of the extracted cells
    0.09 and 0.14 dB (runs ac_tt_x and ac_sc_x of the working tree). The estimated loads were
    larger than the extracted wiring (81.5 and 169 fF a cell).
 
+Peaking on the extracted cells
+   With the lighter extracted wiring the gain at 12 GHz rose 1.72 dB above its 4 GHz value at
+   fast_hot (flatness missed), while slow_cold drooped 0.68 dB. L1 went from 1.9 to 1.5 nH, which
+   gives 1.10 dB at slow_cold (droop) and 1.10 dB at fast_hot (peaking), ac bench on the
+   extracted cells (runs ac_sc_l15 and ac_fh_l15 of the working tree).
+
 Disabled current
 ----------------
 
