@@ -313,6 +313,23 @@ Converter headroom in power-down
    Every converter npn13G2 is at 0 V in power-down at slow_cold and at most 0.40 V at fast_hot
    (headroom bench and operating points), and idd_off stays at 1.66 uA at tt and 85 C.
 
+Q3 headroom of cell 1 at fast_hot
+   The headroom bench gave 0.377 V from collector to emitter for Q3 of cell 1 at fast_hot (code
+   31, cal high), against 0.5 V. Cell 1 ran at 5.64 mA there, and its 1.08 V load drop filled
+   the window between the steering bases and the output. Part of that current came from replica
+   loop 1, whose amplifier leaves xs1 below xr1 by 25, 69 and 125 mV at slow_cold, tt and
+   fast_hot because the load device on its output side runs in triode, so cell 1 carried 5, 11
+   and 17% more current than Rr1 and Rs1 set. A lower steering common mode alone cannot fix
+   this: fast_hot needs 0.12 V more, while Q3 of cell 2 at minimum gain (1.405 V) and the
+   converter's output pair at the plateau (0.60 V) leave less than 0.1 V. Half of Rr1 in rhigh
+   cut the reference drop at fast_hot by 11% but the cell current by only 4.5%, because the
+   amplifier's offset grew as its inputs rose. Rs1 is now 735 ohm of rsil, whose +3100 ppm/K
+   makes the current rise less than PTAT. Cell 1 runs at 3.80, 3.15 and 4.66 mA at tt,
+   slow_cold and fast_hot, and its Q3 sits at 0.613, 0.676 and 0.537 V (headroom bench,
+   schematic cells, helper runs). The gain at code 16 moved by -0.09, +0.13 and -0.25 dB (ac
+   bench), which moves both ends of the trim budget towards tt. The lowest conducting device at
+   fast_hot is now the detector's XQsink0 at 0.515 V.
+
 Slow wake of the steering nodes (t_rewake, attempt 4)
    After the replica loops were sped up the rest of the re-wake followed the trim DAC's
    reference node ib_dac: 20 uA charged about 0.6 pF of 4 um long gates to 1.8 V in about 60 ns,
