@@ -701,6 +701,12 @@ HBT wcs). Every figure is from the schematic, the unit-cell benches included, be
      - 4.94, 25.7
      - 4.61, 33.5
      - 3.35, 27.8
+   * - converter: half-swing at codes 0 and 31 (VT)
+     - 3.15, 3.08
+     - 3.61, 3.60
+     - 3.42, 3.39
+     - 3.42, 3.40
+     - 3.38, 3.33
    * - detector: current (mA), slope (mV/dB), trip (dB)
      - 2.41, 4.1, 9.11
      - 5.66, 31.5, 9.14
