@@ -42,7 +42,7 @@ XCwr vref 0 cparasitic c=100f
 
 .control
 set num_threads=1
-save v(in) v(vddd) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6)
+save v(in) v(vddd) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) v(xdut.cf) v(vref)
 tran 20p 14u 0 1n
 
 * Find the enable edge at the level shifter input
@@ -76,6 +76,11 @@ foreach k 1 2 3 4 5 6
     end
   end
 end
+
+* Report the reference follower's highest Vce, which must stay at or below 1.5 V
+let vce_follower = v(xdut.cf) - v(vref)
+let follower_peak = vecmax(vce_follower)
+echo "XQf peaks at $&follower_peak V collector to emitter"
 
 * Print the figures
 if ten > 0

@@ -29,6 +29,12 @@ Rctl vctl_src vctrl 1k
 Rs rf_in 0 50
 Rload rf_out 0 50
 
+* comparator offset
+* Without mismatch or pilot the comparator saw det_a and det_b within 10 uV, so in the cal states
+* its latch resolved from the metastable point and the transient stalled there. 1 Mohm on det_a
+* gives it about 1.7 mV, near its random offset, and draws under 1 uA.
+Roffset xa.det_a 0 1meg
+
 * device under test
 .include circuits/almgain.spice
 XA rf_in rf_out vctrl en clk cal code4 code3 code2 code1 code0 cmp vcc vddd 0 almgain_core

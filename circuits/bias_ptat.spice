@@ -63,6 +63,9 @@ XRcf cs cf gnd rppd w=1u l=7u
 XQf cf nx vref gnd npn13G2 Nx=6 selft=0 ; 120 uA keeps vref below 400 ohm with 30 uA flowing in
 XMNf vref nref sf gnd sg13_hv_nmos w=12u l=0.5u ng=6 ad=2.28p as=2.88p pd=14.28u ps=18.88u
 XMNfs sf kickdb gnd gnd sg13_hv_nmos w=24u l=0.5u ng=6 ad=4.56p as=5.76p pd=22.28u ps=26.88u ; keeps the sink off until the pre-bias ends and then ramps it in, so vref does not undershoot
+* The bleed holds cf about 0.13 V below vcc before the follower conducts. Without it cf sat at
+* vcc until then, and XQf reached 1.53 V collector to emitter at fast_cold as the sink ramped in.
+XMNb cf nref gnd gnd sg13_hv_nmos w=4u l=0.5u ng=2 ad=0.76p as=1.36p pd=4.76u ps=8.68u ; 40 uA bleed through XRcf
 
 * Start-up pre-bias
 * While kick is high, g is tied to the diode XMPpre carrying about five mirror currents.

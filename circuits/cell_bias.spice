@@ -28,8 +28,8 @@ XQ3r1 xs1 vcm1 s1 gnd npn13G2 Nx=1 selft=0
 XRs1 vcc xs1 gnd rsil w=2u l=209u                                                    ; 735 ohm silicide, whose +3100 ppm/K holds cell 1 to 4.66 mA at fast_hot for Q3 headroom
 XMa1 y1 xs1 n1 gnd sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
 XMb1 yd1 xr1 n1b gnd sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
-XRna1 n1 t1 gnd rppd w=1u l=5u                                                       ; 1.3 kohm, degeneration low enough that y1 can swing down for slew
-XRnb1 n1b t1 gnd rppd w=1u l=5u
+XRna1 n1 t1 gnd rppd w=1u l=1.25u   ; 330 ohm, so the pair steers most of its tail into y1 and vb1 slews faster at wake
+XRnb1 n1b t1 gnd rppd w=1u l=1.25u  ; matches XRna1
 XMla1 y1 yd1 vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
 XMlb1 yd1 yd1 vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
 XMo1 vb1d y1 vcc vcc sg13_hv_pmos w=200u l=0.45u ng=40 ad=34p as=34p pd=260u ps=260u  ; sources several mA at -40 C with y1 at its lowest swing
@@ -55,8 +55,8 @@ XQ3r2 xs2 vcm2 s2 gnd npn13G2 Nx=1 selft=0
 XRs2 vcc xs2 gnd rppd w=5u l=10.1u                                                   ; 540 ohm sets 1.25 mA, an eighth of cell 2
 XMa2 y2 xs2 n2 gnd sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
 XMb2 yd2 xr2 n2b gnd sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
-XRna2 n2 t2 gnd rppd w=1u l=5u
-XRnb2 n2b t2 gnd rppd w=1u l=5u
+XRna2 n2 t2 gnd rppd w=1u l=1.25u   ; as loop 1
+XRnb2 n2b t2 gnd rppd w=1u l=1.25u  ; as loop 1
 XMla2 y2 yd2 vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
 XMlb2 yd2 yd2 vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
 XMo2 vb2d y2 vcc vcc sg13_hv_pmos w=200u l=0.45u ng=40 ad=34p as=34p pd=260u ps=260u
