@@ -339,6 +339,18 @@ Slow wake of the steering nodes (t_rewake, attempt 4)
    33.45 ns at tt, 50.45 ns at slow_cold and 24.45 ns at fast_hot (schematic, helper runs). At
    slow_cold the rest is the ramp of vb1 and vb2 from 20 to 45 ns after en.
 
+Slow wake of the bias nodes (t_rewake, attempt 5)
+   At slow_cold vb1 and vb2 stayed at 0 V for about 10 ns after ib_cell1 had settled, while y1
+   fell from vcc, and then rose at about 93 mV/ns with y1 held near 1.15 V. With 1.3 kohm of
+   degeneration the 0.56 V reference drop steered only about a third of the tail into y1, so the
+   Miller capacitor set the slew. A 400 um output PMOS gave no improvement. The degeneration of
+   both loops is now 330 ohm. The wake bench gives 42.45 ns at slow_cold, 27.45 ns at tt and
+   20.45 ns at fast_hot, and the replica loop margins are 61.2, 65.3 and 57.4 degrees (schematic
+   cells, helper runs). The amplifier's systematic offset moves with the degeneration (xs1 sits
+   69 mV below xr1 at tt and 142 mV at fast_hot, because the PMOS loads need about 1.7 V of Vsg
+   and XMla1 runs in triode), so the cells run slightly hotter: the enabled current rises 1.0 mA
+   at fast_hot.
+
 States of the headroom bench
    The headroom bench's settle transient stalled in bias_ptat's Q1 ("timestep too small") at
    fast_hot on a trim-code step, on a cal edge with en high and on a re-wake with cal high. Each
@@ -439,6 +451,18 @@ Divider current in power-down
    fast_hot (4.0, 2.3 and 7.9 uA in an earlier run of the same deck). A hand run on a working copy had shown 92.8 uA at slow_cold; the CI run of the
    committed netlist does not repeat it, and the hand run's netlist was not kept, so that figure
    is not trusted.
+
+Supply bench stall in the cal states
+   The supply bench's transient stopped with "timestep too small" at 1.47 us at fast_hot, where
+   ngspice named clk_r, and after a first change at 1.02 us at tt, naming bias_ptat's XQd. Both
+   stops came 0.3 to 0.5 ns after a falling clock edge with cal high, while the comparator's
+   latch was resolving. The bench has no mismatch and no pilot, so det_a and det_b were within
+   10 uV and the latch left its metastable point with both outputs near 0.6 V. The node named in
+   the message is only where the convergence test failed first. A 1 Mohm resistor from det_a to
+   ground in the bench gives the comparator about 1.7 mV of input, and every decision now
+   resolves within 0.3 ns. A 40 fF pad capacitance on clk_r carried fast_hot to the end but not
+   tt, so it was not kept. The bench gives 1.66, 1.48 and 2.00 uA disabled at 85 C at tt,
+   slow_cold and fast_hot (schematic cells, helper run).
 
 Clocked logic current with en low
    The routed logic, simulated on the kit's standard-cell transistors with the clock running and
@@ -657,6 +681,15 @@ Calibrated gain (cal_gain, attempt 2)
    8.47 dB. Slow_cold sample 9 ended at code 26 with its trip at 9.50 dB and 10.09 dB after
    calibration, over the row by 0.09 dB. At slow_cold the input match adds about +0.15 dB where
    the tap takes -0.12 dB, and the trip spreads more there than at tt, so the row stays open.
+
+vref follower Vce at wake
+   XQf's collector resistor carries only the follower's current, so cf stayed at vcc until the
+   follower conducted. When the sink ramped in, about 17 ns after en, vref fell to its final
+   1.05 V before any collector current flowed, and at fast_cold XQf reached 1.53 V collector to
+   emitter for about 0.5 ns. A 40 uA bleed from cf, mirrored from nref, holds cf about 0.13 V
+   lower from the start. The startup bench now reports XQf's peak: 1.40 V at fast_cold, and
+   1.19, 1.13 and 1.29 V at tt, slow_cold and fast_hot. The bench's 1 ns largest step can
+   under-resolve a spike shorter than that.
 
 Crossings
 ---------
