@@ -42,7 +42,7 @@ Rterm rf_in 0 50
 
 * Amplifier output, Thevenin 25 ohm into 50 ohm
 * Gain in dB on node gain: 11 through the wake, then one step a cycle after each rising edge.
-* The steps straddle 9.1 dB, because the taps put the trip 0.09 dB above 9 dB.
+* The steps straddle 9.1 dB, where the taps (0.03 dB above 9 dB) and the gain scale of this bench put the trip.
 Vseq gain_seq 0 PWL(0 11.1 175.1n 11.1 175.3n 7.1 200.1n 7.1 200.3n 8.1 225.1n 8.1 225.3n 8.6
 + 250.1n 8.6 250.3n 8.93 275.1n 8.93 275.3n 9.3 300.1n 9.3 300.3n 9.6
 + 325.1n 9.6 325.3n 9.27 350.1n 9.27 350.3n 10.1 375.1n 10.1 375.3n 11.1)

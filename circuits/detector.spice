@@ -25,14 +25,24 @@ XQsink2 sink bias sink_e2 gnd npn13G2 Nx=1 selft=0
 XRsink2 sink_e2 gnd gnd rppd w=1u l=15.1u
 
 * Reference string
-* vcas, vr and vb follow vsw, which holds the preamplifier and rectifier Vce away from vcc.
-XRdrop vsw vcas gnd rppd w=1u l=11.8u ; 130 uA sets the cascode bases 0.4 V below vsw
-XRdrop_r vcas vr gnd rppd w=1u l=15.7u
-XRstep vr vb gnd rppd w=1u l=7.4u ; vb 0.25 V below vr leaves room for the cascodes
-XRfoot vb sink gnd rppd w=1u l=7.4u ; keeps the sinks below 1.5 V Vce
+* vcas and vr follow vsw, which holds the cascode and rectifier Vce away from vcc.
+XRdrop vsw vcas gnd rppd w=1u l=15u ; 0.5 V, splits the room between the inputs and the cascodes
+XRdrop_r vcas vr gnd rppd w=1u l=10u ; keeps vr near its old level after the longer Rdrop
+XRfoot vr sink gnd rppd w=1u l=14.8u ; keeps the sinks below 1.5 V Vce
 XCvcas vcas vsw cap_cmim w=18.3u l=18.3u
-XCvb vb vsw cap_cmim w=18.3u l=18.3u
 XCvr vr vsw cap_cmim w=18.3u l=18.3u
+
+* Input common mode
+* vb is taken from gnd by a Vbe multiplier, so that the tails keep about 0.4 V, and the tail
+* current its value, at every supply and temperature. Taken from vsw, the tails ran from 0.14 V
+* at 2.375 V and 85 C to 0.72 V at 2.625 V and -40 C.
+XRvb_top vsw vb gnd rppd w=1u l=38.5u ; about 120 uA into the multiplier at tt
+XQvb vb vb_b vb_e gnd npn13G2 Nx=1 selft=0 ; one unit, near the density of the input units
+XRvb_2 vb vb_b gnd rppd w=1u l=19u ; 1 + 19/60 gives 1.32 Vbe
+XRvb_1 vb_b vb_e gnd rppd w=1u l=60u ; 15.6 kohm, about 50 uA in the divider
+XRvb_e vb_e gnd gnd rppd w=1u l=5u ; its drop rises with temperature as the multiplier's falls
+XCvb vb gnd cap_cmim w=18.3u l=18.3u ; to gnd, because vb no longer follows vsw
+
 XRcoll vsw coll gnd rppd w=2u l=28.6u ; rectifier collectors 0.4 V below vsw
 XCcoll coll gnd cap_cmim w=25.8u l=25.8u
 XRvbuf vsw vbuf gnd rppd w=4u l=6.9u ; buffer collectors about 0.5 V below vsw
@@ -80,7 +90,7 @@ XRtap_a36 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XCw_tap_a tap_a gnd cparasitic c=10f
 
 * Output tap
-* 13 units from rf_out and 24 to gnd divide by 37/13 (9.09 dB). The 0.09 dB above 9 dB
+* 13 units from rf_out and 23.75 to gnd divide by 36.75/13 (9.03 dB). The 0.03 dB above 9 dB
 * centres the calibrated |S21| at the typical corner (see the design notes).
 XRtap_b0 rf_out tap_b gnd rppd w=0.5u l=11.27u
 XRtap_b1 rf_out tap_b gnd rppd w=0.5u l=11.27u
@@ -118,7 +128,7 @@ XRshunt_b19 tap_b gnd gnd rppd w=0.5u l=11.27u
 XRshunt_b20 tap_b gnd gnd rppd w=0.5u l=11.27u
 XRshunt_b21 tap_b gnd gnd rppd w=0.5u l=11.27u
 XRshunt_b22 tap_b gnd gnd rppd w=0.5u l=11.27u
-XRshunt_b23 tap_b gnd gnd rppd w=0.5u l=11.27u
+XRshunt_b23 tap_b gnd gnd rppd w=0.5u l=15.03u ; a 0.75 unit, moves the trip 0.05 dB down
 XCw_tap_b tap_b gnd cparasitic c=10f
 
 * Preamplifier A
@@ -148,8 +158,8 @@ XRtail_a tail_a gnd gnd rppd w=8u l=10.25u ; 1.2 mA at 0.4 V, wide for matching
 * moved the trip point by up to 0.3 dB between channels
 XQcas_n_a out_n_a vcas casc_n_a gnd npn13G2 Nx=1 selft=0
 XQcas_p_a out_p_a vcas casc_p_a gnd npn13G2 Nx=1 selft=0
-XRload_n_a vsw out_n_a gnd rppd w=2u l=7.7u ; 1 kohm, narrow for less substrate capacitance
-XRload_p_a vsw out_p_a gnd rppd w=2u l=7.7u
+XRload_n_a vsw out_n_a gnd rppd w=2u l=9.24u ; 1.2 kohm, 0.7 V of drop leaves the cascodes 0.6 V
+XRload_p_a vsw out_p_a gnd rppd w=2u l=9.24u
 XCw_out_n_a out_n_a gnd cparasitic c=5f
 XCw_out_p_a out_p_a gnd cparasitic c=5f
 
@@ -219,8 +229,8 @@ XRtail_b tail_b gnd gnd rppd w=8u l=10.25u ; 1.2 mA at 0.4 V, wide for matching
 * moved the trip point by up to 0.3 dB between channels
 XQcas_n_b out_n_b vcas casc_n_b gnd npn13G2 Nx=1 selft=0
 XQcas_p_b out_p_b vcas casc_p_b gnd npn13G2 Nx=1 selft=0
-XRload_n_b vsw out_n_b gnd rppd w=2u l=7.7u ; 1 kohm, narrow for less substrate capacitance
-XRload_p_b vsw out_p_b gnd rppd w=2u l=7.7u
+XRload_n_b vsw out_n_b gnd rppd w=2u l=9.24u ; 1.2 kohm, 0.7 V of drop leaves the cascodes 0.6 V
+XRload_p_b vsw out_p_b gnd rppd w=2u l=9.24u
 XCw_out_n_b out_n_b gnd cparasitic c=5f
 XCw_out_p_b out_p_b gnd cparasitic c=5f
 
