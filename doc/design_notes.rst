@@ -351,6 +351,15 @@ Slow wake of the bias nodes (t_rewake, attempt 5)
    and XMla1 runs in triode), so the cells run slightly hotter: the enabled current rises 1.0 mA
    at fast_hot.
 
+vref follower Vce at wake
+   XQf's collector resistor carries only the follower's current, so cf stayed at vcc until the
+   follower conducted. When the sink ramped in, about 17 ns after en, vref fell to its final
+   1.05 V before any collector current flowed, and at fast_cold XQf reached 1.53 V collector to
+   emitter for about 0.5 ns. A 40 uA bleed from cf, mirrored from nref, holds cf about 0.13 V
+   lower from the start. The startup bench now reports XQf's peak: 1.40 V at fast_cold, and
+   1.19, 1.13 and 1.29 V at tt, slow_cold and fast_hot. The bench's 1 ns largest step can
+   under-resolve a spike shorter than that.
+
 States of the headroom bench
    The headroom bench's settle transient stalled in bias_ptat's Q1 ("timestep too small") at
    fast_hot on a trim-code step, on a cal edge with en high and on a re-wake with cal high. Each
@@ -571,45 +580,88 @@ Rectifier slope, detector spread and current
    per dB), and the rectifier reaches about 0.8 of its ideal slope.
 
 Tap centring
-   The taps are 13 series and 24 shunt units (37/13, 9.085 dB), and channel A uses 37 units. In
+   The taps were 13 series and 24 shunt units (37/13, 9.085 dB), and channel A uses 37 units. In
    the cal bench at tt the input match takes 0.12 dB off S21 against the detector's ratio,
    compression at the pilot adds 0.14 dB and quantisation takes about 0.11 dB, so the extra
-   0.085 dB centres the calibrated S21 at 9.00 dB (mean of 10 samples).
+   0.085 dB centred the calibrated S21 at 9.00 dB (mean of 10 samples). With the detector bias
+   below, the last shunt unit is three quarters wide (36.75/13, 9.03 dB), which moved the trip
+   0.05 dB down and gave a mean of 8.92 dB at tt (cal bench, schematic cells, helper run);
+   37/13 is expected to give about 8.98 dB but was not simulated.
 
 Detector bench bias
    The bench's reference current now scales as 260/rsh of rppd, as bias_ptat's Delta-Vbe over
    rppd does. Without this the bench overstated the current at fast_hot (4.80 against 4.21 mA).
 
+Detector bias from vsw
+   The input common mode came from the reference string below vsw, and each tail was a resistor
+   to gnd, so the tail voltage was vsw less a PTAT drop less Vbe and ran from 0.14 V at slow_hot
+   to 0.72 V at fast_cold. The tail current moved from about 0.45 to 2.2 mA, the slope fell to
+   4.1 and 5.1 mV/dB at 2.375 V and 85 C, and the detector drew 5.66 mA at fast_cold. vb is now
+   set from gnd by a Vbe multiplier of 1.32 Vbe over 1.3 kohm, whose fall with temperature
+   offsets the rise of its emitter drop, and the tails sit at 0.37 to 0.44 V at every corner and
+   crossing. The detector bench gives 3.89, 3.34 and 4.60 mA and 18.9, 14.5 and 20.0 mV/dB at
+   tt, slow_cold and fast_hot, and 13.6 to 23.3 mV/dB and at most 4.63 mA at the crossings,
+   with every decision right (schematic, helper runs).
+
+Tail sinks and headroom
+   A first version mirrored the tails from ib_det with npn sinks. The sinks need about 0.5 V
+   more than a resistor, which left the sinks and the input devices at 0.43 to 0.51 V at tt and
+   slow_cold, below the 0.5 V of headroom_min. Resistor tails under the ground-referenced vb
+   keep every detector device at 0.59 V or more at the three corners.
+
+Slope below the plan
+   A resistor-loaded pair driven on one side gives about 0.72 I RL / 2 VT times the tap
+   amplitude at 4 GHz (about 27 mV at the trip), the followers pass 0.84 of it and the rectifier
+   0.8. 27 mV/dB needs about 0.9 V of load drop plus 0.35 V of swing above the tail, inputs and
+   cascodes, which does not fit under the 2.32 V at vsw at 2.375 V. The loads take 0.7 V and give
+   18.9 mV/dB at tt. Reaching the plan needs a second gain stage or the offset phase in the SAR
+   logic, and neither is built.
+
 Calibration residue
-   The residue against +-1.0 dB, from measured terms (systematic terms add, random terms in
-   quadrature):
+   The residue from measured terms, relative to the tt value that the tap takes (systematic
+   terms add, random terms in quadrature), from the cal bench of attempt 3 and the detector
+   bench (schematic cells, helper runs):
 
    .. list-table::
       :header-rows: 1
 
       * - term
         - kind
-        - bound
-      * - Rterm spread seen as (1 + Gamma_in) at the pilot: -0.117 dB at tt, +0.148 to +0.155 dB
-          at slow_cold, -0.404 to -0.416 dB at fast_hot (cal bench); the tap takes the tt value
+        - slow_cold
+        - fast_hot
+      * - input match, 20 log of 1 + Gamma_in at the pilot: -0.111 to -0.127 dB at tt, +0.143
+          to +0.164 dB at slow_cold, -0.403 to -0.415 dB at fast_hot
         - systematic
-        - +0.27 / -0.30 dB
-      * - quantisation, search brackets 0.19 to 0.29 dB, half the largest step
+        - +0.28 dB
+        - -0.29 dB
+      * - compression at the pilot (0.09 to 0.23 dB at tt, 0.09 to 0.66 dB at slow_cold,
+          0.09 dB at fast_hot), counted 1.85 times because the peak reading moves the trip
+          0.85 dB per dB
         - systematic
-        - 0.15 dB
-      * - compression at the pilot, 0.07 to 0.25 dB, tt mean taken by the tap
+        - -0.09 to +0.96 dB
+        - -0.09 dB
+      * - quantisation, pilot gain below the bracket: 0.09 to 0.12 dB at tt, 0.03 to 0.07 dB
+          at slow_cold, 0.21 to 0.24 dB at fast_hot
         - systematic
-        - +0.11 / -0.07 dB
-      * - detector trip against corner (detector bench)
+        - +0.07 dB
+        - -0.13 dB
+      * - detector trip against corner: 9.061, 9.098 and 9.134 dB
         - systematic
-        - 0.04 dB
-      * - detector and comparator under mismatch, trip sigma 0.115 dB at tt less 0.07 dB of
-          bracket resolution
+        - -0.04 dB
+        - +0.04 dB
+      * - trip ratio under mismatch: sigma 0.081 dB at tt, 0.17 dB at slow_cold after the
+          compression term
         - random, 3 sigma
-        - 0.28 dB
+        - 0.51 dB
+        - 0.24 dB
       * - total
         -
-        - 0.60 + 0.28 = 0.88 dB
+        - +0.22 to +1.27 dB, +-0.51 dB
+        - -0.47 dB, +-0.24 dB
+
+   tt is 0 +-0.24 dB about its measured mean of 8.92 dB. At slow_cold the residue exceeds the
+   0.9 dB at which the plan asks for the offset phase, but most of it is compression, which the
+   offset phase would not remove.
 
 Calibration under mismatch
 --------------------------
@@ -682,14 +734,90 @@ Calibrated gain (cal_gain, attempt 2)
    calibration, over the row by 0.09 dB. At slow_cold the input match adds about +0.15 dB where
    the tap takes -0.12 dB, and the trip spreads more there than at tt, so the row stays open.
 
-vref follower Vce at wake
-   XQf's collector resistor carries only the follower's current, so cf stayed at vcc until the
-   follower conducted. When the sink ramped in, about 17 ns after en, vref fell to its final
-   1.05 V before any collector current flowed, and at fast_cold XQf reached 1.53 V collector to
-   emitter for about 0.5 ns. A 40 uA bleed from cf, mirrored from nref, holds cf about 0.13 V
-   lower from the start. The startup bench now reports XQf's peak: 1.40 V at fast_cold, and
-   1.19, 1.13 and 1.29 V at tt, slow_cold and fast_hot. The bench's 1 ns largest step can
-   under-resolve a spike shorter than that.
+Compression read at the peak (cal_gain, attempt 3)
+   With the detector bias above and the taps at 36.75/13, 10 samples gave 8.72 to 9.12 dB at tt
+   (mean 8.92, sigma 0.11 dB) and 8.86 to 10.09 dB at slow_cold, and two of 10 samples at
+   fast_hot gave 8.47 and 8.59 dB before the run was stopped (cal bench, schematic cells with
+   their estimated wire loads, helper runs). Slow_cold sample 9 kept code 26 and its 9.49 dB trip
+   although the detector's mismatch draws changed, so its error is not in the detector. At
+   slow_cold the trip rises about 0.85 dB per dB of compression at the pilot (fit over the 10
+   samples, r = 0.63), because the rectifier reads the peak of the compressed output. The
+   small-signal gain therefore sits about 1.85 times the compression above the base trip, and
+   sample 9 compresses 0.66 dB at code 26. No tap setting gives margin at both ends, since
+   fast_hot sits about 0.4 dB below tt (match -0.41 dB) while slow_cold reaches +1.2 dB, and the
+   match term has no on-chip reference because every resistor and capacitor moves with its
+   corner. The row stays open until the gain path compresses less at high codes at -40 C, or the
+   detector reads the fundamental rather than the peak.
+
+   .. list-table:: slow_cold samples of attempt 3
+      :header-rows: 1
+
+      * - sample
+        - gain after cal (dB)
+        - code
+        - gain at code 16 (dB)
+        - trip (dB)
+        - compression (dB)
+      * - 1
+        - 9.241
+        - 24
+        - 7.195
+        - 9.105
+        - 0.205
+      * - 2
+        - 8.919
+        - 19
+        - 8.132
+        - 8.840
+        - 0.142
+      * - 3
+        - 9.138
+        - 25
+        - 6.839
+        - 9.019
+        - 0.190
+      * - 4
+        - 9.371
+        - 24
+        - 7.165
+        - 9.166
+        - 0.271
+      * - 5
+        - 9.356
+        - 24
+        - 7.091
+        - 9.037
+        - 0.384
+      * - 6
+        - 9.571
+        - 28
+        - 7.128
+        - 9.416
+        - 0.189
+      * - 7
+        - 9.323
+        - 29
+        - 6.178
+        - 9.117
+        - 0.252
+      * - 8
+        - 8.859
+        - 23
+        - 7.236
+        - 8.805
+        - 0.091
+      * - 9
+        - 10.089
+        - 26
+        - 7.156
+        - 9.492
+        - 0.655
+      * - 10
+        - 9.307
+        - 20
+        - 8.169
+        - 9.211
+        - 0.155
 
 Crossings
 ---------
