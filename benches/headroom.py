@@ -179,7 +179,7 @@ def main():
         print(f"headroom: {len(devices)} npn13G2 in the core", file=sys.stderr)
         commands = f"op\nwrite {{raw}}\n{current_prints(devices)}"
 
-        highest, lowest = None, None
+        highest, lowest, method = None, None, 1
         for index, (state, nodes) in enumerate(zip(states, settled)):
             name = f"state{index}"
             with open(os.path.join(folder, f"nodeset_{name}.inc"), "w") as handle:
@@ -191,7 +191,7 @@ def main():
                                        op_options=options, op_control=control,
                                        commands=commands.format(raw=f"{name}.raw"))
 
-            log, _ = settle.run_operating_point(folder, name, deck_for)
+            log, method = settle.run_operating_point(folder, name, deck_for, first=method)
             voltages = settle.read_last_point(os.path.join(folder, f"{name}.raw"))
             high, low = extremes(devices, read_currents(log), voltages, state)
             line = f"{describe(state)}: highest Vce {high[0]:.3f} V ({high[1]})"

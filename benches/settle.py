@@ -206,9 +206,15 @@ def settle(folder, root, header, netlist, states, log="settle.log"):
     return read_points(os.path.join(folder, "settle.raw"), times)
 
 
-def run_operating_point(folder, name, deck_for):
-    """Run one state's deck with each operating-point method in turn until one converges."""
-    for attempt, (options, control) in enumerate(OP_METHODS):
+def run_operating_point(folder, name, deck_for, first=1):
+    """Run one state's deck with each operating-point method in turn until one converges.
+
+    A bench that visits its states one after another passes the method that converged last as
+    first, so that a run of similar states does not repeat the same failing tries.
+    """
+    order = [first - 1] + [index for index in range(len(OP_METHODS)) if index != first - 1]
+    for attempt in order:
+        options, control = OP_METHODS[attempt]
         with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
             handle.write(deck_for(options, control))
         try:

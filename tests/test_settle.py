@@ -133,3 +133,24 @@ def test_a_sample_time_off_the_grid_fails(tmp_path):
     path.write_text(GRID)
     with pytest.raises(ValueError):
         settle.read_points(str(path), [980])
+
+
+def test_operating_point_starts_from_the_method_given(tmp_path, monkeypatch):
+    tried = []
+
+    def fake_run(folder, deck, log, timeout=3600):
+        text = (tmp_path / deck).read_text()
+        tried.append(text)
+        if text != settle.OP_METHODS[3][0]:
+            (tmp_path / log).write_text("no convergence")
+            raise RuntimeError("no convergence")
+        return "converged"
+
+    monkeypatch.setattr(settle, "run_ngspice", fake_run)
+    log, method = settle.run_operating_point(str(tmp_path), "state", lambda options, control: options, first=4)
+    assert (log, method) == ("converged", 4)
+    assert len(tried) == 1
+    tried.clear()
+    _, method = settle.run_operating_point(str(tmp_path), "state", lambda options, control: options)
+    assert method == 4
+    assert len(tried) == 4
