@@ -868,6 +868,18 @@ HBT wcs). Every figure is from the schematic, the unit-cell benches included, be
      - 3.42, 3.39
      - 3.42, 3.40
      - 3.38, 3.33
+   * - supply: enabled (mA), disabled at 85 C (uA)
+     - 31.5, 1.49
+     - 34.4, 2.00
+     - 39.9, 1.62
+     - 30.0, 1.69
+     - 38.2, 1.64
+   * - headroom: highest and lowest conducting Vce (V)
+     - no figure
+     - 1.349, 0.523
+     - no figure
+     - 1.329, 0.607
+     - no figure
    * - detector: current (mA), slope (mV/dB), trip (dB)
      - 2.41, 4.1, 9.11
      - 5.66, 31.5, 9.14
@@ -876,10 +888,15 @@ HBT wcs). Every figure is from the schematic, the unit-cell benches included, be
      - 4.05, 15.0, 9.16
 
 Every decision of the detector bench was right at every crossing, and every row of these
-benches holds. Two findings stay open in the pending list. At 2.375 V and 85 C
-(slow_hot, fast_hot_low) the detector's preamplifiers run out of headroom and the slope falls
-to 4 to 5 mV/dB, so a 1.5 mV offset is worth about 0.3 dB there. At fast_cold the detector
-draws 5.66 mA against its 5 mA budget. Cell 1 at slow_hot holds only 7.6 dB of gain in its
-bench, whose steering bases sit 0.5 V below vcc whatever the temperature: Q3 is near
-saturation there, as the headroom bench shows for Q3 of cell 1 at 85 C. The converter, supply and
-headroom benches were not run at the crossings in this work.
+benches holds where it gave a figure. The detector row above is from its first build; with the
+detector bias of the third calibration attempt the slope is 13.6, 23.3 and 17.5 mV/dB and the
+current 3.27, 4.63 and 4.07 mA at slow_hot, fast_cold and fast_hot_low (detector bench, helper
+runs). Cell 1 at slow_hot holds only 7.6 dB of gain in its bench, whose steering bases sit 0.5 V
+below vcc whatever the temperature. The headroom bench gave no figure at three crossings: at
+slow_hot and fast_hot_low the settle transient stopped with "timestep too small" in bias_ptat's
+Q1 (code 16 and code 31, cal high), and at passive_fast no operating point converged with cal
+high. A 1 Mohm offset on det_a in the settle and headroom decks, which cures the same stall in
+the supply bench, did not help here (runs of the working tree), so the comparator alone does
+not explain it, and the case is open (pending). The supply and headroom figures are from the circuit after the repairs of this work,
+the converter's from the same converter.
+
