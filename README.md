@@ -102,7 +102,8 @@ Both install the Python packages in `requirements.txt` and build the cosimulated
 | `make BENCH CORNER=tt` | one bench of the sign-off at one corner (`cal`, `ac`, `wake`, `headroom`, `supply`, `startup`, `loop`, `logic`, `flow`) |
 | `make BENCH CORNER=tt` | one block bench of `benches/blocks.toml` (`converter`, `detector`, `noise`, `selfheat`, `logic_power`, `unit_cell_1`, `unit_cell_2`), run in `build/blocks/BENCH` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`slow_hot`, `fast_cold`, `fast_hot_low`, `passive_slow`, `passive_fast` in `benches/blocks.toml`) |
-| `make layout` | both unit cells drawn into `build/gds/` by KLayout, and their schematics less the estimated wire loads into `build/schematic/` for LVS |
+| `make layout` | both unit cells drawn into `build/gds/` by KLayout |
+| `make extract` | both drawn cells extracted by `signoff extract`, with copies that set selft=0 on every npn13G2 in `build/extracted/unheated/` for the whole-chip benches |
 | `make layout-png` | the layout pictures `doc/unit_cell_1.png` and `doc/unit_cell_2.png` |
 | `make signoff` | the whole sign-off, `signoff run signoff/almgain.toml` |
 | `make pending` | the rows and parts not met yet |
