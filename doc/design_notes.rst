@@ -327,8 +327,18 @@ Q3 headroom of cell 1 at fast_hot
    makes the current rise less than PTAT. Cell 1 runs at 3.80, 3.15 and 4.66 mA at tt,
    slow_cold and fast_hot, and its Q3 sits at 0.613, 0.676 and 0.537 V (headroom bench,
    schematic cells, helper runs). The gain at code 16 moved by -0.09, +0.13 and -0.25 dB (ac
-   bench), which moves both ends of the trim budget towards tt. The lowest conducting device at
-   fast_hot is now the detector's XQsink0 at 0.515 V.
+   bench), which moves both ends of the trim budget towards tt. With the faster replica loops of
+   the fifth re-wake attempt, the rebuilt detector bias and the extracted cells, the headroom
+   bench gives 1.424 V highest and 0.514 V lowest at fast_hot, the lowest again Q3 of cell 1 at
+   code 31 with cal high (run hr_fh2 of the working tree), and 1.347 and 0.610 V at tt (run
+   hr_tt).
+
+Operating points of the headroom states
+   With cal low the powered-down detector's inner nodes make Newton fail from the settled
+   nodeset, and at fast_hot the bench spent five failing tries on most such states and ran past
+   its 30 minutes under load. Each state's operating point now starts from the method that
+   converged for the state before, so a run of similar states repeats no failing tries. The
+   fast_hot run took 15 minutes.
 
 Slow wake of the steering nodes (t_rewake, attempt 4)
    After the replica loops were sped up the rest of the re-wake followed the trim DAC's
