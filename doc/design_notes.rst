@@ -759,6 +759,13 @@ Compression read at the peak (cal_gain, attempt 3)
    corner. The row stays open until the gain path compresses less at high codes at -40 C, or the
    detector reads the fundamental rather than the peak.
 
+   The whole CI run of commit 4d60908 then ran the same detector with the extracted cells, L1 at
+   1.5 nH, Rs1 in rsil and the faster replica loops, and every sample met the row: 8.69 to
+   9.06 dB at tt (codes 9 to 16), 9.07 to 9.69 dB at slow_cold (codes 19 to 28) and 8.20 to
+   8.86 dB at fast_hot (codes 2 to 8). Slow_cold sample 9 now ends at code 27 with 9.21 dB,
+   because cell 1 runs 11% hotter at -40 C and the chain compresses less at the pilot. The
+   margins are 0.31 dB at the top (slow_cold) and 0.20 dB at the bottom (fast_hot).
+
    .. list-table:: slow_cold samples of attempt 3
       :header-rows: 1
 
