@@ -333,6 +333,15 @@ Q3 headroom of cell 1 at fast_hot
    code 31 with cal high (run hr_fh2 of the working tree), and 1.347 and 0.610 V at tt (run
    hr_tt).
 
+Loop bench operating point at tt
+   With Rs1 in rsil and the faster replica loops together, the loop bench found no operating
+   point at tt in the CI run of commit 4d60908 (gmin and source stepping failed, and the
+   transient fallback stopped with "timestep too small" in the PTAT core's Q1), while slow_cold
+   and fast_hot converged. Each change alone had converged. A 1 Gohm shunt on every node in
+   place of 10 Gohm gives figures at all three corners: 78.4, 81.2 and 77.3 degrees for bias_ptat
+   and 61.3, 63.7 and 57.6 degrees for cell_bias (run loop_all of the working tree), within
+   0.01 degree of the CI run at slow_cold and fast_hot.
+
 Operating points of the headroom states
    With cal low the powered-down detector's inner nodes make Newton fail from the settled
    nodeset, and at fast_hot the bench spent five failing tries on most such states and ran past
