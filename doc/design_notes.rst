@@ -2,7 +2,8 @@ Design notes
 ============
 
 Each entry is a failure met while the circuit was built, with its cause and the fix.
-Figures are from schematic simulations in ngspice at the corner named.
+Figures are from ngspice simulations at the corner named, on the schematic unless the entry says
+that the unit cells were extracted.
 
 Gain path and bias
 ------------------
@@ -330,8 +331,8 @@ Q3 headroom of cell 1 at fast_hot
    bench), which moves both ends of the trim budget towards tt. With the faster replica loops of
    the fifth re-wake attempt, the rebuilt detector bias and the extracted cells, the headroom
    bench gives 1.424 V highest and 0.514 V lowest at fast_hot, the lowest again Q3 of cell 1 at
-   code 31 with cal high (run hr_fh2 of the working tree), and 1.347 and 0.610 V at tt (run
-   hr_tt).
+   code 31 with cal high (run hr_fh2 of the working tree, extracted cells), and 1.347 and
+   0.610 V at tt (run hr_tt).
 
 Loop bench operating point at tt
    With Rs1 in rsil and the faster replica loops together, the loop bench found no operating
@@ -339,8 +340,8 @@ Loop bench operating point at tt
    transient fallback stopped with "timestep too small" in the PTAT core's Q1), while slow_cold
    and fast_hot converged. Each change alone had converged. A 1 Gohm shunt on every node in
    place of 10 Gohm gives figures at all three corners: 78.4, 81.2 and 77.3 degrees for bias_ptat
-   and 61.3, 63.7 and 57.6 degrees for cell_bias (run loop_all of the working tree), within
-   0.01 degree of the CI run at slow_cold and fast_hot.
+   and 61.3, 63.7 and 57.6 degrees for cell_bias (run loop_all of the working tree, extracted
+   cells), within 0.01 degree of the CI run at slow_cold and fast_hot.
 
 Operating points of the headroom states
    With cal low the powered-down detector's inner nodes make Newton fail from the settled
