@@ -189,7 +189,7 @@ README's results table names, unless a run is named in the row.
        units a side, Q4 returned through a decoupled resistor.
      - Converter bench (``make converter``) at three corners and the five crossings (half-swing
        3.08 to 3.61 VT); ac bench range at 8 GHz in the CI run of 4d60908 on the extracted cells:
-       36.7, 29.5 and FHRANGE dB at tt, slow_cold and fast_hot. Closed.
+       36.7, 29.5 and 41.6 dB at tt, slow_cold and fast_hot. Closed.
    * - RV-2
      - The corners alone used the whole trim range.
      - high
@@ -233,7 +233,7 @@ README's results table names, unless a run is named in the row.
        and 31, each with its own operating point from six option sets. loop: selft = 0 on the
        bench's diode loads.
      - ac in the CI run of 4d60908 on the extracted cells, L1 at 1.5 nH: flatness 0.13, 1.12
-       and FHFLAT dB, input return loss 11.0, 11.9 and FHRL dB over all 27 states. loop: 78.4,
+       and 1.11 dB, input return loss 11.0, 11.9 and 9.86 dB over all 27 states. loop: 78.4,
        81.2 and 77.3 deg, cell_bias 61.3, 63.7 and 57.6 deg (the tt operating point needed a
        1 Gohm shunt after the CI run, run loop_all). supply: 1.67, 1.49 and 2.00 uA disabled at
        85 C, after a 1 Mohm offset on det_a resolved the comparator in the bench. Closed.

@@ -43,9 +43,9 @@ CI prints that list.
 | idd_off: disabled current at 85 C, logic as d_cosim | at most 10 uA | 1.67 uA | 1.49 uA | 2.00 uA | met for the analog blocks (logic on transistors pending) |
 | bias_start: enable to PTAT current within 2% | at most 20 ns | 6.91 ns | 12.7 ns | 8.11 ns | met |
 | bias_ramp: current after a 10 us supply ramp | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
-| flatness, 2 to 12 GHz at maximum gain | at most 1.5 dB | 0.13 dB | 1.12 dB | FHFLAT dB | met |
-| gain_range at 8 GHz | at least 20 dB | 36.7 dB | 29.5 dB | FHRANGE dB | met |
-| input_rl, 2 to 12 GHz, every gain state | at least 8 dB | 11.0 dB | 11.9 dB | FHRL dB | met |
+| flatness, 2 to 12 GHz at maximum gain | at most 1.5 dB | 0.13 dB | 1.12 dB | 1.11 dB | met |
+| gain_range at 8 GHz | at least 20 dB | 36.7 dB | 29.5 dB | 41.6 dB | met |
+| input_rl, 2 to 12 GHz, every gain state | at least 8 dB | 11.0 dB | 11.9 dB | 9.86 dB | met |
 | bias_loop: phase margin | at least 45 deg | 78.4 deg (1) | 81.2 deg | 77.3 deg | met |
 | cell_bias_loop: phase margin | at least 45 deg | 61.3 deg (1) | 63.7 deg | 57.6 deg | met |
 | headroom_max: highest Vce of any npn13G2 (project row) | at most 1.5 V | 1.35 V | 1.35 V | 1.42 V | met |
@@ -53,8 +53,8 @@ CI prints that list.
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | flow_routing, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, 0.532 ns, 0.103 ns | | | met |
 | model_match | at most 0.5 dB | no model yet | | | open (pending) |
-| unit_cell_1 cell_range: gain at 8 GHz, steering on less off, extracted (project row) | at least 10 dB | UC1 | | | met |
-| unit_cell_2 cell_range, as above | at least 10 dB | UC2 | | | met |
+| unit_cell_1 cell_range: gain at 8 GHz, steering on less off, extracted (project row) | at least 10 dB | 31.5 dB | 41.7 dB | 21.9 dB | met |
+| unit_cell_2 cell_range, as above | at least 10 dB | 31.4 dB | 41.0 dB | 26.7 dB | met |
 
 (1) The CI run of 4d60908 found no operating point for the loop bench at tt. The next commit
 gives the bench a 1 Gohm shunt on every node, and `signoff sim signoff/almgain.toml loop` on it
@@ -77,14 +77,21 @@ is close to that run's CPU time; the ac bench runs two states at a time):
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | cal, each of 10 samples | 5 min 17 s to 8 min 30 s | 6 min 46 s to 8 min 21 s | 5 min 5 s to 7 min 34 s |
-| ac (27 states, two at a time) | 9 min 41 s | 1 min 41 s | FHACTIME |
+| ac (27 states, two at a time) | 9 min 41 s | 1 min 41 s | 40 min 47 s |
 | headroom (19 states) | 10 min 17 s | 2 min 39 s | 13 min 35 s |
 | wake | 11 min 53 s | 14 min 15 s | 11 min 42 s |
 | supply | 2 min 35 s (and 3 min 4 s at 85 C) | 2 min 39 s at 85 C | 3 min 40 s at 85 C |
 | loop, startup | no operating point, 24 s | 8 s, 23 s | 7 s, 22 s |
 | flow, logic | 3 min 46 s, under 1 s | | |
 
-WHOLERUN
+The whole CI run took 67 minutes of wall time on 8 cores, of which the spec check of
+`almgain.toml` took 3978 s and its two planted faults 15 s. Both unit-cell configurations ended
+SIGNOFF PASS (the layout fault caught by LVS; their cell_range figures did not change with this
+work). `almgain.toml` ended SIGNOFF FAIL, because the loop bench found no operating point at tt
+and model_match has no bench; the loop bench is mended in the next commit (see (1)), model_match
+is pending, and cal_gain and headroom_min, which that run met at every corner, were taken off the
+pending list after it. No whole run was repeated on the final commit. On a 2-core machine the
+same run would take well over two hours, longer than CI allows.
 
 ## Getting started
 
