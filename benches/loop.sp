@@ -87,8 +87,8 @@ Rloadi cbi_o2 0 50
 * start the replica loops near their operating point
 .nodeset v(cbv_vd1)=1.8 v(cbv_vd2)=1.8 v(cbi_vd1)=1.8 v(cbi_vd2)=1.8
 
-* A larger gmin and a 1 Gohm shunt on every node let ngspice find the operating point at
-* slow_cold with the unit cells as loads.
+* A larger gmin and a 1 Gohm shunt on every node let ngspice find the operating point at every
+* corner with the unit cells as loads. With 10 Gohm the tt point failed in the PTAT core's Q1.
 .option gmin=1e-10 rshunt=1e9
 
 .control

@@ -25,10 +25,10 @@ XRs2r1 e1r1 e2br1 gnd rppd w=2u l=0.5u                                          
 XQ2r1 s1 e2br1 e2r1 gnd npn13G2 Nx=1 selft=0                                         ; 1 mA, one of the four units of cell 1 Q2
 XRe1 e2r1 gnd gnd rppd w=3.1u l=0.5u                                                  ; 64 ohm, cell 1's Re at a quarter width
 XQ3r1 xs1 vcm1 s1 gnd npn13G2 Nx=1 selft=0
-XRs1 vcc xs1 gnd rsil w=2u l=209u                                                    ; 735 ohm silicide, whose +3100 ppm/K holds cell 1 to 4.66 mA at fast_hot for Q3 headroom
+XRs1 vcc xs1 gnd rsil w=2u l=209u                                                    ; 730 ohm silicide, whose +3100 ppm/K holds cell 1 to 4.8 mA at fast_hot for Q3 headroom
 XMa1 y1 xs1 n1 gnd sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
 XMb1 yd1 xr1 n1b gnd sg13_hv_nmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
-XRna1 n1 t1 gnd rppd w=1u l=1.25u   ; 330 ohm, so the pair steers most of its tail into y1 and vb1 slews faster at wake
+XRna1 n1 t1 gnd rppd w=1u l=1.25u   ; 390 ohm, so the pair steers most of its tail into y1 and vb1 slews faster at wake
 XRnb1 n1b t1 gnd rppd w=1u l=1.25u  ; matches XRna1
 XMla1 y1 yd1 vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u
 XMlb1 yd1 yd1 vcc vcc sg13_hv_pmos w=10u l=1u ng=2 ad=1.7p as=1.7p pd=13u ps=13u

@@ -324,7 +324,7 @@ Q3 headroom of cell 1 at fast_hot
    this: fast_hot needs 0.12 V more, while Q3 of cell 2 at minimum gain (1.405 V) and the
    converter's output pair at the plateau (0.60 V) leave less than 0.1 V. Half of Rr1 in rhigh
    cut the reference drop at fast_hot by 11% but the cell current by only 4.5%, because the
-   amplifier's offset grew as its inputs rose. Rs1 is now 735 ohm of rsil, whose +3100 ppm/K
+   amplifier's offset grew as its inputs rose. Rs1 is now 730 ohm of rsil, whose +3100 ppm/K
    makes the current rise less than PTAT. Cell 1 runs at 3.80, 3.15 and 4.66 mA at tt,
    slow_cold and fast_hot, and its Q3 sits at 0.613, 0.676 and 0.537 V (headroom bench,
    schematic cells, helper runs). The gain at code 16 moved by -0.09, +0.13 and -0.25 dB (ac
@@ -332,7 +332,9 @@ Q3 headroom of cell 1 at fast_hot
    the fifth re-wake attempt, the rebuilt detector bias and the extracted cells, the headroom
    bench gives 1.424 V highest and 0.514 V lowest at fast_hot, the lowest again Q3 of cell 1 at
    code 31 with cal high (run hr_fh2 of the working tree, extracted cells), and 1.347 and
-   0.610 V at tt (run hr_tt).
+   0.610 V at tt (run hr_tt). In the CI run of 4d60908 cell 1's Q2 units carry 3.84, 3.16 and
+   4.84 mA at tt, slow_cold and fast_hot (headroom bench, code 31, cal high), 0.18 mA more at
+   fast_hot than before the fifth re-wake attempt.
 
 Loop bench operating point at tt
    With Rs1 in rsil and the faster replica loops together, the loop bench found no operating
@@ -364,7 +366,7 @@ Slow wake of the bias nodes (t_rewake, attempt 5)
    fell from vcc, and then rose at about 93 mV/ns with y1 held near 1.15 V. With 1.3 kohm of
    degeneration the 0.56 V reference drop steered only about a third of the tail into y1, so the
    Miller capacitor set the slew. A 400 um output PMOS gave no improvement. The degeneration of
-   both loops is now 330 ohm. The wake bench gives 42.45 ns at slow_cold, 27.45 ns at tt and
+   both loops is now 390 ohm. The wake bench gives 42.45 ns at slow_cold, 27.45 ns at tt and
    20.45 ns at fast_hot, and the replica loop margins are 61.2, 65.3 and 57.4 degrees (schematic
    cells, helper runs). The amplifier's systematic offset moves with the degeneration (xs1 sits
    69 mV below xr1 at tt and 142 mV at fast_hot, because the PMOS loads need about 1.7 V of Vsg

@@ -207,7 +207,7 @@ README's results table names, unless a run is named in the row.
        is PTAT, the replicas copy the collector networks at the cells' density.
      - Headroom bench (rows headroom_max and headroom_min) in the CI run of 4d60908: highest
        1.347, 1.349 and 1.424 V, lowest conducting 0.610, 0.586 and 0.514 V at tt, slow_cold and
-       fast_hot, after cell 1's replica current was set by an rsil resistor (cell 1 at 4.66 mA
+       fast_hot, after cell 1's replica current was set by an rsil resistor (cell 1 at 4.84 mA
        at fast_hot, not 5.64 mA). Closed at the three corners; at three of the five crossings the
        bench finds no operating point (pending).
    * - RV-4
@@ -243,7 +243,7 @@ README's results table names, unless a run is named in the row.
      - Faster replica loops (output PMOS doubled, degeneration halved, loop 2's Miller matched to
        loop 1's), and trim DAC sinks of 1 um so that its reference node settles in about 15 ns.
      - Wake bench in the CI run of 4d60908: 27.4, 42.4 and 20.4 ns at tt, slow_cold and
-       fast_hot, after the replica loops' degeneration went to 330 ohm (attempt 5). Closed.
+       fast_hot, after the replica loops' degeneration went to 390 ohm (attempt 5). Closed.
    * - RV-8
      - Self-heating not simulated.
      - medium
