@@ -12,7 +12,7 @@ import settle  # noqa: E402
 
 VCTRL = [0.25 * step for step in range(9)]
 BIAS_SPREAD = 0.02
-WORKERS = 2
+WORKERS = 1
 PROBE_LINE = re.compile(r"^@(\S+)\[ic\]\s*=\s*(\S+)", re.M)
 
 
@@ -71,14 +71,15 @@ def main():
             settled += settle.settle(folder, root, header, netlist, group, log=f"settle_{code}.log")
         with open(os.path.join(root, "benches", "ac_sweep.sp")) as handle:
             template = handle.read()
-        groups = probe_groups(headroom.core_devices(netlist, root))
+        devices = headroom.core_devices(netlist, root)
+        groups = probe_groups(devices)
         probes = " ".join(f"@{device}[ic]" for devices in groups.values() for device in devices)
 
         def run_state(state, voltages):
             code, vctrl = state[0], state[1]
             name = f"{code}_{vctrl:g}"
             with open(os.path.join(folder, f"nodeset_{name}.inc"), "w") as handle:
-                handle.write(settle.nodeset_lines(voltages))
+                handle.write(settle.nodeset_lines(voltages, devices))
 
             def deck_for(options, control):
                 return template.format(header=header, netlist=netlist, stdcells=stdcells, nodeset=f"nodeset_{name}.inc",
@@ -101,6 +102,7 @@ def main():
                   f"{1e3 * probe['q2_cell1']:.3f} and {1e3 * probe['q2_cell2']:.3f} mA, cell 1 steers {share:.3f} "
                   f"to Q3 (method {method})", file=sys.stderr)
         check_bias(currents)
+        print(settle.later_methods_line("ac", [method for _, method in results]), file=sys.stderr)
         children = os.times()
         print(f"ac: ngspice used {children.children_user + children.children_system:.0f} s of CPU", file=sys.stderr)
     except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:

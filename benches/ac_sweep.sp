@@ -41,8 +41,7 @@ Rload rf_out 0 50
 XA rf_in rf_out vctrl en clk cal code4 code3 code2 code1 code0 cmp vcc vddd 0 almgain_core
 XCcmp cmp 0 cparasitic c=5f
 
-* The detector's inner nodes float while cal is low, so a larger gmin and a 10 Gohm shunt go on
-* every node.
+* plain Newton first, the aids of benches/settle.py only if it fails
 .option {op_options}
 
 .control

@@ -179,11 +179,11 @@ def main():
         print(f"headroom: {len(devices)} npn13G2 in the core", file=sys.stderr)
         commands = f"op\nwrite {{raw}}\n{current_prints(devices)}"
 
-        highest, lowest, method = None, None, 1
+        highest, lowest, methods = None, None, []
         for index, (state, nodes) in enumerate(zip(states, settled)):
             name = f"state{index}"
             with open(os.path.join(folder, f"nodeset_{name}.inc"), "w") as handle:
-                handle.write(settle.nodeset_lines(nodes))
+                handle.write(settle.nodeset_lines(nodes, devices))
 
             def deck_for(options, control, name=name, state=state):
                 return template.format(header=header, netlist=netlist, stdcells=stdcells, nodeset=f"nodeset_{name}.inc",
@@ -191,18 +191,20 @@ def main():
                                        op_options=options, op_control=control,
                                        commands=commands.format(raw=f"{name}.raw"))
 
-            log, method = settle.run_operating_point(folder, name, deck_for, first=method)
+            log, method = settle.run_operating_point(folder, name, deck_for)
+            methods.append(method)
             voltages = settle.read_last_point(os.path.join(folder, f"{name}.raw"))
             high, low = extremes(devices, read_currents(log), voltages, state)
             line = f"{describe(state)}: highest Vce {high[0]:.3f} V ({high[1]})"
             if low is not None:
                 line += f", lowest conducting {low[0]:.3f} V ({low[1]})"
-            print(f"headroom: state {index + 1} of {len(states)}, {line}", file=sys.stderr)
+            print(f"headroom: state {index + 1} of {len(states)}, {line} (method {method})", file=sys.stderr)
             report.append(line)
             if highest is None or high[0] > highest[0]:
                 highest = (high[0], high[1], describe(state))
             if low is not None and (lowest is None or low[0] < lowest[0]):
                 lowest = (low[0], low[1], describe(state))
+        print(settle.later_methods_line("headroom", methods), file=sys.stderr)
         children = os.times()
         print(f"headroom: ngspice used {children.children_user + children.children_system:.0f} s of CPU", file=sys.stderr)
     except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:

@@ -39,7 +39,7 @@ Rload rf_out 0 50
 XA rf_in rf_out vctrl en clk cal code4 code3 code2 code1 code0 cmp vcc vddd 0 almgain_core
 XCcmp cmp 0 cparasitic c=5f
 
-* Same shunts as the ac bench, for the detector's floating inner nodes.
+* plain Newton first, the aids of benches/settle.py only if it fails
 .option {op_options}
 
 .control

@@ -11,9 +11,11 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FAILED = r"^Error|simulation\(s\) aborted|Transient op started|Transient op failed|failed!"
 # Operating-point methods tried in turn: option card, then the control line before the analysis.
 # optran sets first Newton, gmin stepping and source stepping, and its zero times switch the
-# transient fallback off. In the enabled state the powered-down detector sends Newton into a limit
-# cycle at some corners, and which method gets past it changes from state to state.
+# transient fallback off. The first method is plain Newton from the settled state with no aid. The
+# later ones carry the shunts and the larger gmin that the circuit needed before every node had a DC
+# path, and each bench counts the states that reach them.
 OP_METHODS = (
+    ("gmin=1e-12", "optran 1 0 0 0 0 0"),
     ("gmin=1e-10 rshunt=1e10", "optran 1 0 1 0 0 0"),
     ("gmin=1e-10 rshunt=1e10", "optran 0 1 0 0 0 0"),
     ("gmin=1e-10 rshunt=1e10 gminsteps=20 noopiter", ""),
@@ -21,6 +23,14 @@ OP_METHODS = (
     ("gmin=1e-9 rshunt=1e10", "optran 1 0 1 0 0 0"),
     ("gmin=1e-10 rshunt=1e9 itl1=1000 reltol=1e-3", "optran 1 0 1 0 0 0"),
 )
+# A nodeset holds its node fixed until every device has converged. The series node of a MIM
+# capacitor, the thermal and substrate nodes inside a kit device and one terminal of each cut-off
+# HBT are left free: a cut-off npn13G2 with all its terminals held never reports convergence, and an
+# internal node held a few nV off its terminal drives a standing current through the 55 mohm of the
+# capacitor, so Newton stayed in the held phase until its iteration limit.
+DEVICE_PINS = ("1", "dt")
+HBT_PINS = ("s1", "t")
+CUTOFF_VBE = 0.3
 WAKE_NS = 900
 STEP_NS = 80
 EDGE_NS = 4
@@ -77,13 +87,41 @@ def read_last_point(path):
     return dict(zip(names, table[-1]))
 
 
-def nodeset_lines(voltages):
-    """A .nodeset card for every node voltage, skipping branch currents and time."""
+def node_name(name):
+    """Node name of a raw-file vector, without v()."""
+    return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+
+
+def free_nodes(voltages, devices):
+    """The emitter of every HBT that is cut off in these voltages, or its base and collector where
+    the emitter is gnd, so that no cut-off device has every terminal held."""
+    values = {node_name(name): value for name, value in voltages.items()}
+    values["0"] = 0.0
+    free = set()
+    for device, (collector, base, emitter) in devices.items():
+        if base not in values or emitter not in values:
+            raise ValueError(f"{device}: no settled voltage at its base or emitter")
+        if values[base] - values[emitter] < CUTOFF_VBE:
+            free.update((emitter,) if emitter != "0" else (base, collector))
+    free.discard("0")
+    return free
+
+
+def nodeset_lines(voltages, devices=None):
+    """A .nodeset card for every circuit node, skipping currents, time, the nodes inside kit devices
+    and, with the HBTs given, the terminals of each one that is cut off."""
+    free = free_nodes(voltages, devices) if devices else set()
+    for device in devices or {}:
+        instance = device[2:].rsplit(".", 1)[0]
+        free.update(f"{instance}.{pin}" for pin in HBT_PINS)
     cards = []
     for name, value in sorted(voltages.items()):
         if name == "time" or "#" in name or name.startswith("i("):
             continue
-        node = name[2:-1] if name.startswith("v(") and name.endswith(")") else name
+        node = node_name(name)
+        path = node.rsplit(".", 2)
+        if node in free or len(path) == 3 and path[1].startswith("x") and path[2] in DEVICE_PINS:
+            continue
         cards.append(f".nodeset v({node})={value:.6g}")
     if not cards:
         raise ValueError("no node voltage to set")
@@ -206,19 +244,26 @@ def settle(folder, root, header, netlist, states, log="settle.log"):
     return read_points(os.path.join(folder, "settle.raw"), times)
 
 
-def run_operating_point(folder, name, deck_for, first=1):
+def run_operating_point(folder, name, deck_for):
     """Run one state's deck with each operating-point method in turn until one converges.
 
-    A bench that visits its states one after another passes the method that converged last as
-    first, so that a run of similar states does not repeat the same failing tries.
+    Every state starts with the first method, so that the number of the method that converged
+    tells how far the circuit is from a plain Newton operating point.
     """
-    order = [first - 1] + [index for index in range(len(OP_METHODS)) if index != first - 1]
-    for attempt in order:
-        options, control = OP_METHODS[attempt]
+    for index, (options, control) in enumerate(OP_METHODS):
         with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
             handle.write(deck_for(options, control))
         try:
-            return run_ngspice(folder, f"{name}.sp", f"{name}.log"), attempt + 1
+            return run_ngspice(folder, f"{name}.sp", f"{name}.log"), index + 1
         except RuntimeError:
-            os.replace(os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}.try{attempt + 1}.log"))
+            os.replace(os.path.join(folder, f"{name}.log"), os.path.join(folder, f"{name}.try{index + 1}.log"))
     raise RuntimeError(f"{name}: no operating point with any of {len(OP_METHODS)} methods, see {name}.try*.log")
+
+
+def later_methods_line(bench, methods):
+    """The count of states that needed more than the first operating-point method."""
+    later = [index + 1 for index, method in enumerate(methods) if method > 1]
+    line = f"{bench}: {len(later)} of {len(methods)} states needed a later method"
+    if later:
+        line += " (states " + ", ".join(str(state) for state in later) + ")"
+    return line

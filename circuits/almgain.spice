@@ -56,6 +56,7 @@ XCpo rf_out gnd cparasitic c=40f
 * calibration detector and comparator
 XT rf_in rf_out cal_hv cal_hv_b ib_det det_a det_b vcc gnd detector
 XK det_b det_a clk_buf cal ib_cmp cmp vddd gnd comparator
+XMcmp_hold ib_cmp cal_hv vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds ib_cmp at vcc, where the stopped mirror leaves it while cal is low
 XBclk clk_buf clk vddd gnd sg13g2_buf_2
 
 * supply decoupling

@@ -13,13 +13,16 @@ XMeval_nb eval cal_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd
 * hv devices with source switches, because ib_cmp floats up to vcc while cal is low
 XMbias ib_cmp ib_cmp bias_s gnd sg13_hv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMbias_on bias_s cal gnd gnd sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+XMbias_hold bias_s cal ib_cmp ib_cmp sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; shorts XMbias while cal is low, so bias_s sits at ib_cmp and not a threshold below it
 XMtail1 tail1 ib_cmp tail1_s gnd sg13_hv_nmos w=20u l=1u ng=4 ad=6.8p as=6.8p pd=42.7u ps=42.7u ; 100 uA
 XMtail1_on tail1_s cal gnd gnd sg13_hv_nmos w=20u l=0.45u ng=4 ad=6.8p as=6.8p pd=42.7u ps=42.7u
 XMtail2 tail2 ib_cmp tail2_s gnd sg13_hv_nmos w=8u l=1u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u ; 40 uA
 XMtail2_on tail2_s cal gnd gnd sg13_hv_nmos w=8u l=0.45u ng=2 ad=2.72p as=2.72p pd=17.4u ps=17.4u
-* Pull the tails up to vddd while cal is low, so that they do not float and the pairs leak nothing
+* Hold the tails, the latch tail and eval_m while cal is low, so that none of them floats
 XMtail1_off tail1 cal vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMtail2_off tail2 cal vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMeval_off eval_m cal_n gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMlatch_off latch_tail cal vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * First preamplifier
 XMin_p pre1_n inp tail1 gnd sg13_lv_nmos w=160u l=1u ng=16 ad=54.4p as=54.4p pd=331u ps=331u ; 160 um2 a side for offset
@@ -62,6 +65,9 @@ XMhold_qn_pa hold_qn_m set vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=
 XMhold_qn_pb q_n q hold_qn_m vddd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMhold_qn_na q_n set gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMhold_qn_nb q_n q gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* Clear the decision while cal is low, because the held latch otherwise has two DC states
+XMclear_q q cal_n gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; overrides the two series hold pull-ups of 2 um
+XMclear_qn q_n gnd gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; matches the load on q
 
 * Output driver
 XMdrive_q_p cmp_n q vddd vddd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -59,6 +59,14 @@ XMkn vsteer_n en_b cn vcc sg13_hv_pmos w=200u l=0.45u ng=100 ad=30p as=36p pd=26
 XMhp cp en_b eo gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 XMhn cn en_b eo gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
 
+* power-down paths
+* With no current anywhere the pairs' emitters and the diode loads' emitters are held only by
+* junctions, so each is switched to vtop, the level that vctrl sets on the whole input network.
+XMza1 a1 en_b vtop gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMza2 a2 en_b vtop gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMzo eo en_b a1 gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+XMzi ei en_b bc gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.3p as=0.3p pd=2.6u ps=2.6u
+
 * collector resistors and common-mode drop
 XRcm vcc cm gnd rppd w=4u l=2.65u                 ; 200 ohm, PTAT drop of 0.41 V at 27 C, 0.49 V at 85 C for the steering pair's headroom
 XRcp cm vsteer_p gnd rppd w=4u l=1.66u            ; 125 ohm

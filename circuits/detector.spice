@@ -15,6 +15,7 @@ XCvsw vsw gnd cap_cmim w=51.6u l=51.6u
 * bias is then pulled down, so that no node of the block floats in power-down.
 XMbias_on ib_det cal bias gnd sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 XMbias_off bias cal_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMbias_hold ib_det cal vcc vcc sg13_hv_pmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; holds ib_det at vcc, where the stopped mirror leaves it, so Newton does not overshoot it
 XQbias bias bias bias_e gnd npn13G2 Nx=1 selft=0
 XRbias bias_e gnd gnd rppd w=1u l=38.5u
 XQsink0 sink bias sink_e0 gnd npn13G2 Nx=1 selft=0
@@ -158,6 +159,8 @@ XRtail_a tail_a gnd gnd rppd w=8u l=10.25u ; 1.2 mA at 0.4 V, wide for matching
 * moved the trip point by up to 0.3 dB between channels
 XQcas_n_a out_n_a vcas casc_n_a gnd npn13G2 Nx=1 selft=0
 XQcas_p_a out_p_a vcas casc_p_a gnd npn13G2 Nx=1 selft=0
+XMcasc_n_a casc_n_a cal_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; casc_n_a has no other DC path while cal is low
+XMcasc_p_a casc_p_a cal_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRload_n_a vsw out_n_a gnd rppd w=2u l=9.24u ; 1.2 kohm, 0.7 V of drop leaves the cascodes 0.6 V
 XRload_p_a vsw out_p_a gnd rppd w=2u l=9.24u
 XCw_out_n_a out_n_a gnd cparasitic c=5f
@@ -229,6 +232,8 @@ XRtail_b tail_b gnd gnd rppd w=8u l=10.25u ; 1.2 mA at 0.4 V, wide for matching
 * moved the trip point by up to 0.3 dB between channels
 XQcas_n_b out_n_b vcas casc_n_b gnd npn13G2 Nx=1 selft=0
 XQcas_p_b out_p_b vcas casc_p_b gnd npn13G2 Nx=1 selft=0
+XMcasc_n_b casc_n_b cal_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u ; casc_n_b has no other DC path while cal is low
+XMcasc_p_b casc_p_b cal_b gnd gnd sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XRload_n_b vsw out_n_b gnd rppd w=2u l=9.24u ; 1.2 kohm, 0.7 V of drop leaves the cascodes 0.6 V
 XRload_p_b vsw out_p_b gnd rppd w=2u l=9.24u
 XCw_out_n_b out_n_b gnd cparasitic c=5f

@@ -135,7 +135,7 @@ def test_a_sample_time_off_the_grid_fails(tmp_path):
         settle.read_points(str(path), [980])
 
 
-def test_operating_point_starts_from_the_method_given(tmp_path, monkeypatch):
+def test_every_state_starts_with_plain_newton(tmp_path, monkeypatch):
     tried = []
 
     def fake_run(folder, deck, log, timeout=3600):
@@ -147,10 +147,71 @@ def test_operating_point_starts_from_the_method_given(tmp_path, monkeypatch):
         return "converged"
 
     monkeypatch.setattr(settle, "run_ngspice", fake_run)
-    log, method = settle.run_operating_point(str(tmp_path), "state", lambda options, control: options, first=4)
+    log, method = settle.run_operating_point(str(tmp_path), "state", lambda options, control: options)
     assert (log, method) == ("converged", 4)
-    assert len(tried) == 1
-    tried.clear()
-    _, method = settle.run_operating_point(str(tmp_path), "state", lambda options, control: options)
-    assert method == 4
+    assert tried[0] == settle.OP_METHODS[0][0]
     assert len(tried) == 4
+    assert (tmp_path / "state.try1.log").exists() and not (tmp_path / "state.try4.log").exists()
+
+
+def test_the_first_method_has_no_aid():
+    options, control = settle.OP_METHODS[0]
+    assert "rshunt" not in options and options == "gmin=1e-12"
+    assert control.split()[1:4] == ["1", "0", "0"]
+
+
+def test_no_method_fails(tmp_path, monkeypatch):
+    def fake_run(folder, deck, log, timeout=3600):
+        (tmp_path / log).write_text("no convergence")
+        raise RuntimeError("no convergence")
+
+    monkeypatch.setattr(settle, "run_ngspice", fake_run)
+    with pytest.raises(RuntimeError):
+        settle.run_operating_point(str(tmp_path), "state", lambda options, control: options)
+
+
+DEVICES = {
+    "q.xa.x1.xq3a.qnpn13g2": ("xa.x1.out", "xa.vsteer_p", "xa.x1.s"),
+    "q.xa.xt.xqin0_a.qnpn13g2": ("xa.xt.casc_n_a", "xa.xt.in_a", "xa.xt.tail_a"),
+    "q.xa.xp.xqg.qnpn13g2": ("xa.xp.ng", "xa.xp.ng", "0"),
+}
+
+
+def settled(vbe_in, vbe_g):
+    return {"time": 1e-6, "v(xa.x1.out)": 2.2, "v(xa.vsteer_p)": 2.0, "v(xa.x1.s)": 1.1,
+            "v(xa.xt.casc_n_a)": 0.0, "v(xa.xt.in_a)": vbe_in, "v(xa.xt.tail_a)": 0.0,
+            "v(xa.xp.ng)": vbe_g, "v(xa.xt.xcin_a.1)": 0.0, "v(xa.x1.xq3a.s1)": 1e-9,
+            "v(xa.x1.xq3a.t)": 0.0, "v(xa.x1.xre.dt)": 0.0, "v(xa.xb.s1)": 1.9, "i(vcc)": -0.02}
+
+
+def test_cut_off_devices_keep_one_terminal_free():
+    cards = settle.nodeset_lines(settled(0.0, 0.0), DEVICES)
+    assert "v(xa.xt.tail_a)" not in cards
+    assert ".nodeset v(xa.xt.in_a)=0" in cards and ".nodeset v(xa.xt.casc_n_a)=0" in cards
+    assert "v(xa.xp.ng)" not in cards
+    assert ".nodeset v(xa.x1.s)=1.1" in cards and ".nodeset v(xa.vsteer_p)=2" in cards
+
+
+def test_conducting_devices_keep_every_terminal():
+    cards = settle.nodeset_lines(settled(0.85, 0.8), DEVICES)
+    assert ".nodeset v(xa.xt.tail_a)=0" in cards and ".nodeset v(xa.xp.ng)=0.8" in cards
+
+
+def test_nodes_inside_kit_devices_stay_free():
+    cards = settle.nodeset_lines(settled(0.85, 0.8), DEVICES)
+    for inner in ("xcin_a.1", "xq3a.s1", "xq3a.t", "xre.dt"):
+        assert inner not in cards
+    assert ".nodeset v(xa.xb.s1)=1.9" in cards
+    assert "i(vcc)" not in cards and "time" not in cards
+
+
+def test_a_device_without_a_settled_voltage_fails():
+    voltages = settled(0.85, 0.8)
+    del voltages["v(xa.xt.in_a)"]
+    with pytest.raises(ValueError):
+        settle.nodeset_lines(voltages, DEVICES)
+
+
+def test_later_methods_are_counted():
+    assert settle.later_methods_line("ac", [1, 1, 1]) == "ac: 0 of 3 states needed a later method"
+    assert settle.later_methods_line("ac", [1, 2, 1, 5]) == "ac: 2 of 4 states needed a later method (states 2, 4)"
