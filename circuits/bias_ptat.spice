@@ -79,7 +79,6 @@ XMDn kickdb kickd gnd gnd sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1
 XMS1 pd kickd s1 gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XMS1e s1 en s2 gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 XRpre s2 gnd gnd rppd w=0.5u l=12u ; about 100 uA, so g lands near its final level
-XMPh pd kickd vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds pd at vcc once the pre-bias is released, where the idle diode XMPpre leaves it
 
 * Zero-current detector
 XMS3 zs nref gnd gnd sg13_hv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -95,7 +94,6 @@ XMEn edb ed gnd gnd sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u p
 XMKn1 kickb zs gnd gnd sg13_hv_nmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 XMKn2 kickb en k1 gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMKn3 k1 edb gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMKh k1 edb vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u ; holds k1 at vcc after the wake pulse, where XMKn2 leaves it
 XMKp1 k2 zs vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMKp2 kickb en k2 vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMKp3 kickb edb k2 vcc sg13_hv_pmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
