@@ -350,7 +350,8 @@ Operating points of the headroom states
    nodeset, and at fast_hot the bench spent five failing tries on most such states and ran past
    its 30 minutes under load. Each state's operating point now starts from the method that
    converged for the state before, so a run of similar states repeats no failing tries. The
-   fast_hot run took 15 minutes.
+   fast_hot run took 15 minutes. (Replaced, see Operating points: every state now starts with
+   plain Newton.)
 
 Slow wake of the steering nodes (t_rewake, attempt 4)
    After the replica loops were sped up the rest of the re-wake followed the trim DAC's
@@ -470,6 +471,179 @@ Peaking on the extracted cells
    fast_hot (flatness missed), while slow_cold drooped 0.68 dB. L1 went from 1.9 to 1.5 nH, which
    gives 1.10 dB at slow_cold (droop) and 1.10 dB at fast_hot (peaking), ac bench on the
    extracted cells (runs ac_sc_l15 and ac_fh_l15 of the working tree).
+
+Operating points
+----------------
+
+Every node of the chip has a DC path in every state (enabled and disabled, cal high and low, every
+code and vctrl), so that the ac, headroom and loop benches can find each operating point with
+plain Newton from the settled state and without gmin aid or shunt. A node that had no path was held
+only by junctions at leakage current or sat between open switches. Each such node now has a switch
+to the level that it already sat at in that state, so the switch carries no current there. The
+table lists the paths that were added.
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - block
+     - state in which it floated
+     - path added
+     - level
+   * - casc_n_a, casc_p_a, casc_n_b, casc_p_b (between input and cascode units)
+     - detector
+     - cal low (and power-down)
+     - hv NMOS, gate cal_b
+     - gnd, as the whole powered-down detector
+   * - ib_det
+     - detector
+     - cal low
+     - hv PMOS, gate cal
+     - vcc, where the stopped PTAT mirror leaves it
+   * - ib_cmp
+     - almgain top level
+     - cal low
+     - hv PMOS, gate cal_hv
+     - vcc, as ib_det
+   * - bias_s
+     - comparator
+     - cal low
+     - hv PMOS across the bias diode, gate cal
+     - ib_cmp
+   * - latch_tail
+     - comparator
+     - cal low
+     - lv PMOS, gate cal
+     - vddd, as the reset latch sides
+   * - eval_m
+     - comparator
+     - cal low
+     - lv NMOS, gate cal_n
+     - gnd, as eval
+   * - q, q_n (held decision)
+     - comparator
+     - cal low, where the latch had two DC states
+     - lv NMOS on q, gate cal_n, and a matching dummy on q_n
+     - q low, so cmp is 0 until the first decision
+   * - tail (error amplifier), sf (reference sink)
+     - bias_ptat
+     - power-down
+     - hv NMOS, gate en_b
+     - gnd
+   * - a1, a2 (diode loads), eo with cn and cp (output pair), ei (input pair)
+     - db_converter
+     - power-down
+     - hv NMOS each, gate en_b, to vtop, a1 and bc
+     - vtop, which vctrl sets on the whole input network
+
+Some nodes still have no path of their own, and none of them stops an operating point. The shared
+emitter s of Q3 and Q4 in both unit cells follows vsteer towards vcc through the forward junctions
+of Q3 and Q4 in power-down. Its path would go to vsteer inside the drawn cells, so the layout and
+its LVS would have to follow, and it was left out. The replica nodes s1, s2, t1 and t2 of
+cell_bias and the PTAT mirror's source nodes (pa, pb, p1 to p6, pn, pr) sit a threshold from a
+rail through a device in subthreshold in power-down, where a switch to their level would need a
+gate above vcc. In the enabled PTAT core the idle pre-bias diode's node pd and the kick gate's
+node k1 sit near vcc in the same way (2.49 V and 2.03 V at tt against 2.19 V and 1.83 V at the end
+of the settle transient). PMOS holds to vcc, gated by kickd and edb, gave both nodes a path, but
+with them the loop bench found no operating point at tt (gmin, source and transient stepping all
+failed), so they were taken out again. The extracted unit cells carry a few metal nets that only
+have capacitance (net_0_7_7 and others), which the extraction ties to gnd through 1e15 ohm.
+
+The switches carry no current in the states where they are on, and their leakage adds about
+0.05 uA at 85 C. At fast_hot the supply bench gives 2.05 uA disabled at 85 C (idd_off, 2.00 uA
+in the CI run of 4d60908) and an enabled current of 37.2 mA
+with cal low and 41.9 mA with cal high, 42.1 mA at its worst state (``signoff sim
+signoff/almgain.toml supply --corner fast_hot``, extracted unit cells). The idd_on row is judged
+at tt, where it was not rerun.
+
+Newton held at the nodeset
+   With every floating node mended, plain Newton still failed from the settled nodeset at every
+   state, with "Too many iterations without convergence" and no node flagged. ngspice holds each
+   node that has a nodeset fixed until every device reports convergence, and two things kept a
+   device from it. A cut-off npn13G2 whose three terminals are all held never reports
+   convergence (a one-transistor deck with collector at 1 V and base and emitter at 0 V
+   reproduces it, and freeing any one terminal cures it). The settled nodeset also held the
+   series node of every MIM capacitor a few nV off its terminal, and the 55 mohm in between then
+   carried a standing current of up to about 100 nA into nodes that are otherwise free, which
+   left the powered-down detector in a two-point cycle of about 90 uV. The nodeset now leaves
+   free the series node of each MIM capacitor, the thermal node of each resistor, the substrate
+   and thermal nodes of each npn13G2, and the emitter of each HBT that is cut off at the settled
+   point (its base and collector where the emitter is gnd). Each operating point then converges
+   by plain Newton in about 2.5 s of CPU, against 20 to 40 s with source stepping before.
+
+Loop bench operating point
+   The loop bench has no settle transient to start from, and each of its two PTAT copies also
+   has a zero-current operating point. Plain Newton fails from its start at tt. Without the
+   1e-10 gmin and the 1 Gohm shunt, ngspice's dynamic gmin stepping converges at tt but every
+   method fails at slow_cold, transient included (loop bench, 17 s and 3 min of CPU). With them
+   it converges by gmin stepping at tt and by source stepping at slow_cold and fast_hot, in 8 to
+   21 s. A static nodeset of both copies at their tt operating point left Newton held at the
+   nodeset at tt. The deck cannot count its own methods either, because a failed first try
+   prints an Error line, which the sign-off takes as a failed run. The loop bench therefore keeps
+   its aids and ngspice's own sequence, and the case is open (pending).
+
+Operating point methods and their counts
+   The ac and headroom benches start every state with plain Newton (gmin 1e-12, no shunt, no
+   stepping) and keep the six earlier option sets, which carry the 1e-10 gmin and the 10 Gohm and
+   1 Gohm shunts, as fallbacks in that order. Each bench prints how many of its states needed a
+   later method. A state no longer starts from the method that converged for the one before it,
+   so that the count means the same thing in every run.
+
+.. list-table:: States that needed a later method, and ngspice CPU of the whole bench
+   :header-rows: 1
+
+   * - bench and corner
+     - before this work
+     - after
+   * - ac, tt
+     - several (9 min 41 s of wall time, two states at a time, CI run of 4d60908)
+     - 0 of 27, 212 s
+   * - ac, slow_cold
+     - 0 of 27 (1 min 41 s of wall time, two states at a time)
+     - 0 of 27, 202 s
+   * - ac, fast_hot
+     - most (40 min 47 s of wall time, two states at a time)
+     - 0 of 27, 204 s
+   * - headroom, tt
+     - 12 of 19, 1024 s, where the first method already carried the aids and source stepping
+     - 0 of 19, 275 s
+   * - headroom, slow_cold
+     - not counted (2 min 39 s of wall time)
+     - 0 of 19, 289 s
+   * - headroom, fast_hot
+     - not counted (13 min 35 s of wall time)
+     - 1 of 19 (power-down, gmin stepping with the aids), 276 s
+
+The after column is from ``signoff sim signoff/almgain.toml ac`` and ``headroom`` on the
+committed tree (extracted unit cells, schematic for the other blocks), with the CPU that each
+bench prints for its ngspice runs, two benches running side by side on a loaded 8-core machine.
+An earlier run of the same benches on an idle machine gave 194, 182 and 188 s for ac and 246 and
+244 s for headroom at tt and slow_cold. The ac bench meets its budget of 4 CPU minutes, and the
+headroom bench is over its 3 minutes: its six settle transients take about 35 s each and its 19
+operating points about 3 s each. Both benches now spend most of their time in the settle
+transients, which the 1 ns step limit of ``benches/settle_core.sp`` sets. The ac bench runs its
+states one at a time (WORKERS = 1), because a state now takes about 3 s of operating point and 4 s
+of sweep, the three settle transients before them are serial anyway, and a second process would
+save well under a minute of wall time while it holds a second core of the CI machine.
+
+The figures did not move. The ac rows are 0.135, 1.105 and 1.113 dB of flatness, 36.71, 29.50
+and 41.57 dB of gain_range and 11.00, 11.90 and 9.85 dB of input_rl at tt, slow_cold and fast_hot
+(CI run of 4d60908: 0.13, 1.12, 1.11 dB, 36.7, 29.5, 41.6 dB and 11.0, 11.9, 9.86 dB). The headroom
+rows are 1.347, 1.349 and 1.424 V highest and 0.610, 0.586 and 0.514 V lowest conducting (CI run:
+1.35, 1.35, 1.42 V and 0.610, 0.586, 0.514 V).
+
+Hot powered-down HBTs
+   At 85 C Newton still cycles in a few states. In the headroom bench's power-down state at
+   fast_hot the follower emitters e1 of both unit cells swing by 1 to 3 mV between iterations,
+   and gmin stepping with the aids converges. At the crossing slow_hot every cal-low state of the
+   headroom bench and the first ac state found no operating point with plain Newton, because
+   tail_a and tail_b of the powered-down detector swing between -0.09 V and 6.9 V and the
+   substrate nodes of the cascode units by 1.3 V, although each of these nodes has a path of a
+   few hundred ohm to gnd. In the headroom bench none of the seven methods converged there. The
+   devices involved all sit at zero base-emitter voltage with the collector at or above the base,
+   which points at the npn13G2 model near zero bias when hot rather than at a missing path. Freeing
+   all three terminals of each cut-off device, or the collector in place of the emitter, did not
+   help (ac state at code 0 and vctrl 0 V, slow_hot). The case is open (pending).
 
 Disabled current
 ----------------
@@ -906,9 +1080,27 @@ HBT wcs). Every figure is from the schematic, the unit-cell benches included, be
    * - headroom: highest and lowest conducting Vce (V)
      - no figure
      - 1.349, 0.523
-     - no figure
+     - 1.385, 0.400
      - 1.329, 0.607
-     - no figure
+     - 1.365, 0.602
+   * - headroom: states that needed a later operating-point method
+     - no operating point
+     - 0 of 19
+     - 1 of 19
+     - 0 of 19
+     - 0 of 19
+   * - ac: flatness (dB), gain_range (dB), input_rl (dB), later methods
+     - not run
+     - 1.67, 44.0, 9.79, 0 of 27
+     - not run
+     - not run
+     - 1.23, 26.1, 9.80, 0 of 27
+   * - loop, after the operating-point paths (deg)
+     - 87.7, 60.4
+     - no operating point
+     - 82.7, 56.2
+     - 77.8, 67.4
+     - 79.5, 56.1
    * - detector: current (mA), slope (mV/dB), trip (dB)
      - 2.41, 4.1, 9.11
      - 5.66, 31.5, 9.14
@@ -928,4 +1120,18 @@ high. A 1 Mohm offset on det_a in the settle and headroom decks, which cures the
 the supply bench, did not help here (runs of the working tree), so the comparator alone does
 not explain it, and the case is open (pending). The supply and headroom figures are from the circuit after the repairs of this work,
 the converter's from the same converter.
+
+The headroom, ac and loop rows above that follow the operating-point paths come from the committed
+tree of that work (``signoff sim benches/blocks.toml headroom``, ``ac`` and ``loop`` at each
+crossing). The settle transient now runs through at slow_hot and fast_hot_low, where it used to stop
+with "timestep too small". At slow_hot the cal-high states converge by plain Newton, but no cal-low
+state finds an operating point with any of the seven methods (see Hot powered-down HBTs), so the
+case stays open. At fast_hot_low the lowest conducting Vce is 0.400 V, in the detector's sink
+units with cal high, which is under the 0.5 V of headroom_min. The ac bench at fast_cold gives
+1.67 dB of flatness, over the 1.5 dB of the row. The ac bench was not run at slow_hot (its first
+state tried three methods in about 4 minutes without converging, and the run was stopped),
+fast_hot_low or passive_slow. The loop bench finds no operating point at fast_cold, with or
+without the new switches in bias_ptat (every method fails, transient included); the figures of
+74.3 and 61.1 degrees in the table above are from before the loop bench's 1 Gohm shunt and Rs1
+in rsil.
 
