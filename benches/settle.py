@@ -40,6 +40,8 @@ CODE_STEP_NS = 300
 CODE_OFF_NS = 100
 BIT_STAGGER_NS = 8
 PRINT_NS = 5
+# The settle transient only hands its end over, so its step may grow to the print step.
+MAX_STEP_NS = 5
 
 
 def stdcell_netlist():
@@ -237,7 +239,8 @@ def settle(folder, root, header, netlist, states, log="settle.log"):
     with open(os.path.join(root, "benches", "settle_core.sp")) as handle:
         template = handle.read()
     deck = template.format(header=header, netlist=netlist, stdcells=stdcell_netlist(), print_ns=PRINT_NS,
-                           start_ns=times[0] - 2 * PRINT_NS, stop_ns=times[-1], **state_sources(states))
+                           start_ns=times[0] - 2 * PRINT_NS, stop_ns=times[-1], max_step_ns=MAX_STEP_NS,
+                           **state_sources(states))
     with open(os.path.join(folder, "settle.sp"), "w") as handle:
         handle.write(deck)
     run_ngspice(folder, "settle.sp", log)

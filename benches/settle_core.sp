@@ -43,7 +43,7 @@ XCcmp cmp 0 cparasitic c=5f
 .control
 set num_threads=1
 set filetype=ascii
-tran {print_ns}n {stop_ns}n {start_ns}n 1n uic
+tran {print_ns}n {stop_ns}n {start_ns}n {max_step_ns}n uic
 write settle.raw
 .endc
 .end

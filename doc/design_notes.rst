@@ -597,34 +597,34 @@ Operating point methods and their counts
      - after
    * - ac, tt
      - several (9 min 41 s of wall time, two states at a time, CI run of 4d60908)
-     - 0 of 27, 212 s
+     - 0 of 27, 159 s
    * - ac, slow_cold
      - 0 of 27 (1 min 41 s of wall time, two states at a time)
-     - 0 of 27, 202 s
+     - 0 of 27, 164 s
    * - ac, fast_hot
      - most (40 min 47 s of wall time, two states at a time)
-     - 0 of 27, 204 s
+     - 0 of 27, 160 s
    * - headroom, tt
      - 12 of 19, 1024 s, where the first method already carried the aids and source stepping
-     - 0 of 19, 275 s
+     - 0 of 19, 208 s
    * - headroom, slow_cold
      - not counted (2 min 39 s of wall time)
-     - 0 of 19, 289 s
+     - 0 of 19, 216 s
    * - headroom, fast_hot
      - not counted (13 min 35 s of wall time)
-     - 1 of 19 (power-down, gmin stepping with the aids), 276 s
+     - 1 of 19 (power-down, gmin stepping with the aids), 248 s
 
 The after column is from ``signoff sim signoff/almgain.toml ac`` and ``headroom`` on the
 committed tree (extracted unit cells, schematic for the other blocks), with the CPU that each
 bench prints for its ngspice runs, two benches running side by side on a loaded 8-core machine.
-An earlier run of the same benches on an idle machine gave 194, 182 and 188 s for ac and 246 and
-244 s for headroom at tt and slow_cold. The ac bench meets its budget of 4 CPU minutes, and the
-headroom bench is over its 3 minutes: its six settle transients take about 35 s each and its 19
-operating points about 3 s each. Both benches now spend most of their time in the settle
-transients, which the 1 ns step limit of ``benches/settle_core.sp`` sets. The ac bench runs its
-states one at a time (WORKERS = 1), because a state now takes about 3 s of operating point and 4 s
-of sweep, the three settle transients before them are serial anyway, and a second process would
-save well under a minute of wall time while it holds a second core of the CI machine.
+The ac bench meets its budget of 4 CPU minutes and the headroom bench is over its 3 minutes. Both
+now spend most of their time in the settle transients (six for headroom, three for ac), and the
+operating point and sweep of a state take about 3 s and 4 s. The settle transient's step was held
+to 1 ns. It now may grow to the 5 ns print step, because only the transient's end is handed over,
+which gave the same figures and counts and took the CPU from 212, 202 and 204 s to the figures
+above for ac and from 275, 289 and 276 s for headroom. The ac bench runs its states one at a time
+(WORKERS = 1): the three settle transients before them are serial anyway, and a second process
+would save well under a minute of wall time while it holds a second core of the CI machine.
 
 The figures did not move. The ac rows are 0.135, 1.105 and 1.113 dB of flatness, 36.71, 29.50
 and 41.57 dB of gain_range and 11.00, 11.90 and 9.85 dB of input_rl at tt, slow_cold and fast_hot
@@ -1123,7 +1123,8 @@ the converter's from the same converter.
 
 The headroom, ac and loop rows above that follow the operating-point paths come from the committed
 tree of that work (``signoff sim benches/blocks.toml headroom``, ``ac`` and ``loop`` at each
-crossing). The settle transient now runs through at slow_hot and fast_hot_low, where it used to stop
+crossing, with the settle transient's step still held to 1 ns). The settle transient now runs
+through at slow_hot and fast_hot_low, where it used to stop
 with "timestep too small". At slow_hot the cal-high states converge by plain Newton, but no cal-low
 state finds an operating point with any of the seven methods (see Hot powered-down HBTs), so the
 case stays open. At fast_hot_low the lowest conducting Vce is 0.400 V, in the detector's sink
