@@ -554,7 +554,10 @@ The switches carry no current in the states where they are on, and their leakage
 in the CI run of 4d60908) and an enabled current of 37.2 mA
 with cal low and 41.9 mA with cal high, 42.1 mA at its worst state (``signoff sim
 signoff/almgain.toml supply --corner fast_hot``, extracted unit cells). The idd_on row is judged
-at tt, where it was not rerun.
+at tt, where it was not rerun. The switches on tail and sf in bias_ptat start the wake from 0 V
+on both nodes, and the startup bench gives bias_start of 7.91, 12.02 and 8.10 ns at tt, slow_cold
+and fast_hot (6.91, 12.7 and 8.11 ns in the CI run). Without either switch tt gives 6.5 to 6.75 ns.
+The wake and cal benches were not rerun.
 
 Newton held at the nodeset
    With every floating node mended, plain Newton still failed from the settled nodeset at every
