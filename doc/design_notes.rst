@@ -929,3 +929,69 @@ the supply bench, did not help here (runs of the working tree), so the comparato
 not explain it, and the case is open (pending). The supply and headroom figures are from the circuit after the repairs of this work,
 the converter's from the same converter.
 
+
+Calibration timing
+------------------
+
+The search waits are sized from the cal_settle bench (``make cal_settle CORNER=slow_cold``,
+``benches/cal_settle.sp`` in ``benches/blocks.toml``, schematic cells). It runs the chip without
+its logic, with sources that play a search on the clock edges and the -20 dBm pilot on: en rises,
+cal and the MSB (code 16) come 76 ns later, the shortest en to cal of the logic, and bits 3 to 0
+follow 50 ns apart. Four runs cover vctrl at 0 and 2 V, each with the search that keeps every bit
+(codes 0, 16, 24, 28, 30, 31) and the one that clears every bit (codes 31, 16, 8, 4, 2, 1), so
+that every step is seen in both directions. ``benches/cal_settle_figures.py`` gives, for every
+step, the time after which det_b - det_a stays within 0.3 mV of its final value (0.02 dB at the
+lowest slope of 14 mV/dB), averaged over one pilot period and read outside the 2 ns that follow
+each clock edge, where the comparator kicks both detector outputs by up to 1 mV after it has
+decided. vsteer_p - vsteer_n is timed to an eighth of its own LSB. A bit given N cycles has
+N x 25 - 12.9 ns before the falling edge on which the comparator latches, because the code
+leaves its flop 0.4 ns after the rising edge.
+
+.. list-table:: Settling after each step, worst of the four runs (ns)
+   :header-rows: 1
+
+   * - step
+     - slow_cold: det_b - det_a
+     - slow_cold: vsteer
+     - fast_hot: det_b - det_a
+     - fast_hot: vsteer
+     - time before the latch
+   * - cal and MSB
+     - 69.3
+     - 6.4
+     - 65.7
+     - 6.2
+     - 87.1 (4 cycles)
+   * - bit 3, 8 LSB
+     - 31.7
+     - 3.6
+     - 23.0
+     - 2.4
+     - 37.1 (2 cycles)
+   * - bit 2, 4 LSB
+     - 27.9
+     - 3.2
+     - 19.3
+     - 2.1
+     - 37.1 (2 cycles)
+   * - bit 1, 2 LSB
+     - 23.2
+     - 2.7
+     - 17.3
+     - 1.8
+     - 37.1 (2 cycles)
+   * - bit 0, 1 LSB
+     - 17.9
+     - 2.3
+     - 14.7
+     - 1.5
+     - 37.1 (2 cycles)
+
+slow_cold is the worst corner. The steering nodes settle within 7 ns, with vctrl at 2 V as well,
+so the detector sets every wait. Its difference keeps a slow tail: after one cycle (12.1 ns)
+0.45 to 0.6 mV of a 1 LSB step (2.8 to 5.5 mV) is left at slow_cold and fast_hot, and 0.8 to
+1.2 mV of a 2 LSB step, so no bit can be decided one cycle after it is set. The common mode of
+det_a and det_b rises for 100 to 135 ns after cal (to within 3 mV) and the cell bias vb1 moves
+for 9 to 14 ns as the detector draws its current, but neither changes the difference by more
+than the 0.3 mV above. With vctrl at 0 and at 2 V the figures agree to 0.1 ns, because cal holds
+the converter at its plateau within 7 ns.
