@@ -995,3 +995,23 @@ det_a and det_b rises for 100 to 135 ns after cal (to within 3 mV) and the cell 
 for 9 to 14 ns as the detector draws its current, but neither changes the difference by more
 than the 0.3 mV above. With vctrl at 0 and at 2 V the figures agree to 0.1 ns, because cal holds
 the converter at its plateau within 7 ns.
+
+The logic sets the MSB when it raises cal, waits four cycles for the MSB and two for each later
+bit, and keeps the valid window of three cycles after the last decision, so done comes 18 to 19
+cycles (0.45 to 0.475 us) after en, against 22 to 23 before. The target of 16 to 18 cycles needs
+one-cycle bits, which the detector's tail above does not allow at 0.3 mV. The Icarus bench models
+the same settling: its comparator answers wrongly until 70 ns after cal and until 18 to 32 ns
+after a code step (by the size of the step), so a logic that decides a bit one cycle early fails
+it. It also pulses en low for 18 ns and for 2 ns at eight points of a wake (between en and cal,
+in the trial of each bit, in the valid window and after done), on the latch edge and across the
+decision edge, and checks that each pulse drops cal and done, aborts the search and leads to
+exactly one new search with the right code.
+
+Instance name read by slang
+   The clock gate's kit cell was named ``cell``, a Verilog keyword that read_slang refuses, so
+   the flow and the gate generator read the source with read_verilog. The instance is now
+   ``kit_cell``, and both read it with read_slang (``SYNTH_HDL_FRONTEND = slang`` in
+   ``flow/config.mk``). The flow run of this logic met its rows: no routing violation, worst
+   slack 0.504 ns at the slow corner and 0.093 ns at the fast corner
+   (``signoff sim signoff/almgain.toml flow``), and ``circuits/cal_logic_gates.spice`` was
+   regenerated from it (341 cells, two fewer flip-flops than before).

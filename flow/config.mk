@@ -6,6 +6,7 @@ export DESIGN_NICKNAME = cal_logic
 export PLATFORM = ihp-sg13g2
 
 export VERILOG_FILES = $(PROJECT_DIR)/rtl/cal_logic.sv
+export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_DIR)/flow/constraint.sdc
 
 # Time both corners

@@ -82,11 +82,10 @@ def routed_netlist(liberty, workdir):
 
 
 def synthesised_netlist(liberty, workdir):
-    # read_verilog rather than read_slang, because slang rejects the
-    # instance name cell (a Verilog-2001 keyword) in clock_gate
     print(f"synthesising {RTL.relative_to(ROOT)} with Yosys", flush=True)
     dont_use = " ".join(f"-dont_use {cell}" for cell in DONT_USE)
-    run_yosys(f"read_liberty -lib {liberty}; read_verilog -sv -DSYNTHESIS {RTL}; "
+    run_yosys(f"plugin -i slang; read_liberty -lib {liberty}; "
+              f"read_slang -D SYNTHESIS --top {TOP} {RTL}; "
               f"hierarchy -top {TOP}; synth -top {TOP} -flatten; "
               f"dfflibmap -liberty {liberty} {dont_use}; abc -liberty {liberty} {dont_use}; "
               "opt_clean -purge; "

@@ -13,14 +13,26 @@ module cal_logic (
 );
 
   localparam logic [4:0] CODE_RESET = 5'd16;
-  localparam logic [3:0] SETTLE_LAST = 4'd5;
-  localparam logic [3:0] CHECK_LAST = 4'd2;
+  localparam logic [2:0] CHECK_LAST = 3'd2;
 
-  localparam logic [2:0] IDLE = 3'd0;
-  localparam logic [2:0] SETTLE = 3'd1;
-  localparam logic [2:0] SEARCH = 3'd2;
-  localparam logic [2:0] CHECK = 3'd3;
-  localparam logic [2:0] READY = 3'd4;
+  // Cycles from setting a trial bit to deciding it
+  // The comparator latches half a cycle before the decision and the code
+  // leaves its flop 0.4 ns after the edge, so N cycles leave N x 25 - 12.9 ns
+  // for the detector to settle. The MSB is set with cal, so its wait also
+  // covers the detector's wake: 69 ns at slow_cold to 0.3 mV of det_b - det_a
+  // (0.02 dB), against 87 ns for four cycles. The later bits settle in 18 to
+  // 32 ns there, and bit 0 still missed by 0.45 to 0.6 mV after one cycle at
+  // slow_cold and fast_hot, so every later bit gets two cycles (37 ns).
+  localparam logic [2:0] CYCLES_BIT4 = 3'd4;
+  localparam logic [2:0] CYCLES_BIT3 = 3'd2;
+  localparam logic [2:0] CYCLES_BIT2 = 3'd2;
+  localparam logic [2:0] CYCLES_BIT1 = 3'd2;
+  localparam logic [2:0] CYCLES_BIT0 = 3'd2;
+
+  localparam logic [1:0] IDLE = 2'd0;
+  localparam logic [1:0] SEARCH = 2'd1;
+  localparam logic [1:0] CHECK = 2'd2;
+  localparam logic [1:0] READY = 2'd3;
 
   logic       sync_clear_n;
   logic       en_meta;
@@ -29,8 +41,9 @@ module cal_logic (
   logic       awake;
   logic       clock_run;
   logic       gated_clk;
-  logic [2:0] state;
-  logic [3:0] count;
+  logic [1:0] state;
+  logic [2:0] count;
+  logic [2:0] count_last;
   logic [4:0] mask;
   logic [4:0] stored;
   logic       valid;
@@ -61,6 +74,17 @@ module cal_logic (
       .gated_clk(gated_clk)
   );
 
+  // Select the wait of the trial bit
+  always_comb begin
+    case (mask)
+      5'b10000: count_last = CYCLES_BIT4 - 3'd1;
+      5'b01000: count_last = CYCLES_BIT3 - 3'd1;
+      5'b00100: count_last = CYCLES_BIT2 - 3'd1;
+      5'b00010: count_last = CYCLES_BIT1 - 3'd1;
+      default:  count_last = CYCLES_BIT0 - 3'd1;
+    endcase
+  end
+
   // Sequence the search
   // en_sync falls asynchronously, so it is sampled by en_seen alone and every
   // state register sees one resolved value a cycle later.
@@ -68,7 +92,7 @@ module cal_logic (
     if (!rst_n) begin
       en_seen  <= 1'b0;
       state    <= IDLE;
-      count    <= 4'd0;
+      count    <= 3'd0;
       mask     <= 5'd0;
       code     <= CODE_RESET;
       stored   <= CODE_RESET;
@@ -91,38 +115,30 @@ module cal_logic (
                 state    <= READY;
                 done_reg <= 1'b1;
               end else begin
-                state   <= SETTLE;
-                count   <= 4'd0;
+                state   <= SEARCH;
+                count   <= 3'd0;
+                mask    <= 5'b10000;
+                code    <= 5'b10000;
                 cal_reg <= 1'b1;
               end
             end
           end
 
-          SETTLE: begin
-            count <= count + 4'd1;
-            if (count == SETTLE_LAST) begin
-              state <= SEARCH;
-              count <= 4'd0;
-              mask  <= 5'b10000;
-              code  <= 5'b10000;
-            end
-          end
-
-          // Try one bit over two cycles
+          // Decide the trial bit and set the next one
           SEARCH: begin
-            count <= count + 4'd1;
-            if (count[0]) begin
+            count <= count + 3'd1;
+            if (count == count_last) begin
               if (cmp) code <= (code & ~mask) | (mask >> 1);
               else code <= code | (mask >> 1);
               mask  <= mask >> 1;
-              count <= 4'd0;
+              count <= 3'd0;
               if (mask[0]) state <= CHECK;
             end
           end
 
           // Commit only if en stayed high through the window
           CHECK: begin
-            count <= count + 4'd1;
+            count <= count + 3'd1;
             if (count == CHECK_LAST) begin
               state    <= READY;
               stored   <= code;
@@ -133,13 +149,6 @@ module cal_logic (
           end
 
           READY: ;
-
-          default: begin
-            state    <= IDLE;
-            code     <= stored;
-            cal_reg  <= 1'b0;
-            done_reg <= 1'b0;
-          end
         endcase
       end
     end
@@ -162,7 +171,7 @@ module clock_gate (
 );
 
 `ifdef SYNTHESIS
-  sg13g2_lgcp_1 cell (
+  sg13g2_lgcp_1 kit_cell (
       .CLK (clk),
       .GATE(enable),
       .GCLK(gated_clk)

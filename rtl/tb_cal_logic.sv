@@ -6,13 +6,20 @@ module tb_cal_logic;
   localparam real HALF_PERIOD = 12.5;
   localparam real PERIOD = 25.0;
   localparam real THRESHOLD_DB = 9.0;
-  localparam real DETECTOR_READY = 125.0;  // ns of cal before the detector reads true
-  localparam real CODE_SETTLE = 20.0;  // ns a new code needs before the latch reads it
+  // Settling of the analog chain, from the cal_settle bench at slow_cold
+  localparam real DETECTOR_READY = 70.0;  // ns from cal and the MSB to a true reading
+  localparam real SETTLE_8 = 32.0;  // ns after a step of 8 LSB
+  localparam real SETTLE_4 = 28.0;
+  localparam real SETTLE_2 = 24.0;
+  localparam real SETTLE_1 = 18.0;
+
+  // Cycles of the search as the logic runs it
+  localparam integer SEARCH_CYCLES = 18;  // first edge after en to done
   localparam real WAKE_MIN = 75.0;  // en to cal, or to done with a held code
   localparam real WAKE_MAX = 100.0;
-  localparam real SEARCH_MIN = 525.0;  // en to done with a search
-  localparam real SEARCH_MAX = 575.0;
-  localparam real CAL_LENGTH = 475.0;
+  localparam real SEARCH_MIN = SEARCH_CYCLES * PERIOD;  // en to done with a search
+  localparam real SEARCH_MAX = SEARCH_MIN + PERIOD;
+  localparam real CAL_LENGTH = SEARCH_MIN - 3 * PERIOD;
   localparam logic [4:0] CODE_RESET = 5'd16;
 
   logic       clk = 1'b0;
@@ -38,8 +45,11 @@ module tb_cal_logic;
   real        cal_fall_at = -1.0;
   real        done_rise_at = -1.0;
   real        code_change_at = 0.0;
+  integer     code_step = 0;
+  logic [4:0] code_before = 5'd16;
   real        bit0_set_at = -1.0;
   integer     cal_rises = 0;
+  integer     done_rises = 0;
   integer     gated_edges = 0;
 
   cal_logic dut (
@@ -72,13 +82,22 @@ module tb_cal_logic;
     slope_db = 0.18 + 0.15 * $dist_uniform(seed, 0, 10000) / 10000.0;
   endtask
 
+  // Time a code step needs before the latch reads it
+  function automatic real settle_of(input integer step);
+    if (step >= 8) settle_of = SETTLE_8;
+    else if (step >= 4) settle_of = SETTLE_4;
+    else if (step >= 2) settle_of = SETTLE_2;
+    else settle_of = SETTLE_1;
+  endfunction
+
   // Latch the comparator on the falling edge
   // The answer is inverted whenever the detector could not yet read the
-  // present code, and while the raw en is low.
+  // present code, and while the raw en is low. The MSB comes with cal, so
+  // DETECTOR_READY covers it.
   always @(negedge clk) begin
     truth = gain_of(code) > THRESHOLD_DB;
     if (cal === 1'b1 && $realtime - cal_rise_at >= DETECTOR_READY &&
-        $realtime - code_change_at >= CODE_SETTLE)
+        (code_change_at <= cal_rise_at || $realtime - code_change_at >= settle_of(code_step)))
       latched <= truth;
     else latched <= ~truth;
   end
@@ -86,7 +105,11 @@ module tb_cal_logic;
   assign cmp = en ? latched : ~latched;
 
   // Record output events
-  always @(code) code_change_at = $realtime;
+  always @(code) begin
+    code_change_at = $realtime;
+    code_step = code > code_before ? code - code_before : code_before - code;
+    code_before = code;
+  end
 
   always @(posedge code[0]) if (cal === 1'b1) bit0_set_at = $realtime;
 
@@ -97,7 +120,10 @@ module tb_cal_logic;
 
   always @(negedge cal) cal_fall_at = $realtime;
 
-  always @(posedge done) done_rise_at = $realtime;
+  always @(posedge done) begin
+    done_rise_at = $realtime;
+    done_rises   = done_rises + 1;
+  end
 
   always @(posedge dut.gated_clk) gated_edges = gated_edges + 1;
 
@@ -356,7 +382,7 @@ module tb_cal_logic;
     apply_reset();
     for (run = 0; run < 3; run = run + 1) begin
       draw_gain(-2.9, 4.4);
-      abort_search(CODE_RESET, 100.0 + $dist_uniform(seed, 0, 40000) / 100.0, $sformatf("abort with no valid code %0d", run));
+      abort_search(CODE_RESET, 100.0 + $dist_uniform(seed, 0, $rtoi(100 * (SEARCH_MIN - 150.0))) / 100.0, $sformatf("abort with no valid code %0d", run));
     end
     hold = 1'b1;
     draw_gain(-2.0, 2.0);
@@ -367,7 +393,7 @@ module tb_cal_logic;
     hold = 1'b0;
     for (run = 0; run < runs; run = run + 1) begin
       draw_gain(-2.9, 4.4);
-      abort_search(kept, 20.0 + $dist_uniform(seed, 0, 50000) / 100.0, $sformatf("abort %0d", run));
+      abort_search(kept, 20.0 + $dist_uniform(seed, 0, $rtoi(100 * (SEARCH_MIN - 50.0))) / 100.0, $sformatf("abort %0d", run));
     end
     hold = 1'b1;
     wake_held(kept, "held wake after aborts");
@@ -375,20 +401,27 @@ module tb_cal_logic;
     hold = 1'b0;
   endtask
 
-  // Pulse en low for 18 ns between clock edges
-  task automatic short_pulse(input integer cycles_after_en, input string label);
+  // Pulse en low for less than a clock period at one point of a wake
+  // Positions 4 to 0 fall inside the trial of that bit, 5 between en and cal,
+  // 6 in the valid window and 7 after done. The offset is taken from the
+  // edge that starts the position.
+  task automatic short_pulse(input integer position, input real offset, input real width, input string label);
     real        raised_at;
     real        back_at;
     integer     rises_before;
+    integer     done_before;
     logic       seen;
     logic [4:0] want;
     raise_en(raised_at);
-    repeat (cycles_after_en) @(posedge clk);
-    #3;
+    if (position <= 4) wait (dut.state == dut.SEARCH && dut.mask == 5'b00001 << position);
+    else if (position == 5) @(posedge clk);
+    else if (position == 6) wait (dut.state == dut.CHECK);
+    else wait (done === 1'b1);
+    #(offset);
     en = 1'b0;
     #0.5;
     expect_true(cal === 1'b0 && done === 1'b0, $sformatf("%s: cal %b done %b in the pulse", label, cal, done));
-    #17.5;
+    #(width - 0.5);
     en = 1'b1;
     back_at = $realtime;
     #0.5;
@@ -396,22 +429,29 @@ module tb_cal_logic;
 
     want = expected_code();
     rises_before = cal_rises;
-    wait_done(30, seen);
+    done_before = done_rises;
+    wait_done(SEARCH_CYCLES + 4, seen);
     if (!seen) begin
       fail($sformatf("%s: done never rose after the pulse", label));
       return;
     end
-    expect_true(cal_rises == rises_before + 1, $sformatf("%s: no fresh search after the pulse", label));
+    repeat (4) @(posedge clk);
+    #1;
+    expect_true(cal_rises == rises_before + 1, $sformatf("%s: %0d searches after the pulse", label, cal_rises - rises_before));
+    expect_true(done_rises == done_before + 1, $sformatf("%s: done rose %0d times after the pulse", label, done_rises - done_before));
     expect_true(cal_rise_at - back_at >= WAKE_MIN && cal_rise_at - back_at <= WAKE_MAX,
                 $sformatf("%s: cal rose %0.1f ns after the pulse", label, cal_rise_at - back_at));
     expect_true(done_rise_at - back_at >= SEARCH_MIN && done_rise_at - back_at <= SEARCH_MAX,
                 $sformatf("%s: done rose %0.1f ns after the pulse", label, done_rise_at - back_at));
+    expect_true(done === 1'b1 && cal === 1'b0, $sformatf("%s: cal %b done %b after the new search", label, cal, done));
     expect_true(code === want, $sformatf("%s: code %0d, want %0d", label, code, want));
   endtask
 
   task automatic test_short_pulse();
-    integer     cycles[0:6];
-    integer     index;
+    integer     position;
+    integer     shape;
+    real        offsets[0:2];
+    real        widths[0:2];
     integer     rises_before;
     real        raised_at;
     real        back_at;
@@ -419,11 +459,17 @@ module tb_cal_logic;
     logic [4:0] kept;
     $display("test short en pulse");
     apply_reset();
-    cycles = '{2, 4, 9, 14, 19, 21, 30};
-    for (index = 0; index < 7; index = index + 1) begin
-      draw_gain(-2.9, 4.4);
-      short_pulse(cycles[index], $sformatf("pulse %0d cycles after en", cycles[index]));
-      power_down(expected_code(), $sformatf("pulse %0d cycles after en", cycles[index]));
+
+    // Cover the latch edge, the decision edge, and a 2 ns glitch
+    offsets = '{3.0, 15.0, 11.0};
+    widths = '{18.0, 18.0, 2.0};
+    for (position = 0; position < 8; position = position + 1) begin
+      for (shape = 0; shape < 3; shape = shape + 1) begin
+        draw_gain(-2.9, 4.4);
+        short_pulse(position, offsets[shape], widths[shape],
+                    $sformatf("pulse at position %0d, %0.0f ns from its edge for %0.0f ns", position, offsets[shape], widths[shape]));
+        power_down(expected_code(), $sformatf("pulse at position %0d", position));
+      end
     end
 
     hold = 1'b1;
@@ -474,8 +520,8 @@ module tb_cal_logic;
       #(fall_at - $realtime);
       en = 1'b0;
 
-      // Bit 0 is decided two cycles after it is set, and the window closes two cycles later
-      window_closed_at = bit0_set_at + 4.0 * PERIOD;
+      // The window closes two cycles after bit 0 is decided
+      window_closed_at = bit0_set_at + (dut.CYCLES_BIT0 + 2) * PERIOD;
       should_keep = bit0_set_at > raised_at && fall_at > window_closed_at;
       if (done_rise_at > raised_at)
         expect_true(should_keep, $sformatf("fall %0.1f ns after en: done rose before the window closed", fall_at - raised_at));
