@@ -1014,4 +1014,4 @@ Instance name read by slang
    ``flow/config.mk``). The flow run of this logic met its rows: no routing violation, worst
    slack 0.504 ns at the slow corner and 0.093 ns at the fast corner
    (``signoff sim signoff/almgain.toml flow``), and ``circuits/cal_logic_gates.spice`` was
-   regenerated from it (341 cells, two fewer flip-flops than before).
+   regenerated from it (236 cells against 253, two of them fewer flip-flops).
