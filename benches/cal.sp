@@ -1,5 +1,5 @@
 almgain start-up calibration under mismatch, then the small-signal gain
-* en rises at 20 ns and the search runs on the -20 dBm pilot. At 650 ns, after done,
+* en rises at 20 ns and the search runs on the -20 dBm pilot until done at 480 ns. At 520 ns
 * the pilot steps down by 20 dB and the gain is read from the envelope.
 
 * supplies, ramped from zero
@@ -22,10 +22,10 @@ Rhold hold_src hold 50
 Vctl vctl_src 0 0
 Rctl vctl_src vctrl 1k
 
-* pilot at -20 dBm from 50 ohm, -40 dBm from 650 ns
+* pilot at -20 dBm from 50 ohm, -40 dBm from 520 ns
 * The second tone starts on a whole period of the first, so the two stay in phase.
 Vs src mid sin(0 63.2456m 4g)
-Vstep mid 0 sin(0 -56.921m 4g 650n)
+Vstep mid 0 sin(0 -56.921m 4g 520n)
 Rs src rf_in 50
 Rload rf_out 0 50
 
@@ -50,7 +50,7 @@ XC0 code0 0 cparasitic c=10f
 .control
 set num_threads=1
 save rf_out en done code4 code3 code2 code1 code0 rf_in
-tran 20p 700n 0 20p
+tran 20p 570n 0 20p
 wrdata cal.txt rf_out en done code4 code3 code2 code1 code0 rf_in
 .endc
 .end

@@ -9,8 +9,11 @@ import numpy as np
 from wake_figures import edges, envelope, read_vectors
 
 BITS = 5
-SETTLED = 10e-9
+SETTLED = 5e-9
 LATCH_LEAD = 14e-9
+# The code is marked valid three cycles after the last decision.
+CHECK = 75e-9
+EDGE_SLACK = 2e-9
 HOLD_OFF = 20e-9
 GLITCH = 5e-9
 
@@ -48,15 +51,24 @@ def tested_codes(final):
     return [(final >> (bit + 1) << (bit + 1)) | (1 << bit) for bit in range(BITS - 1, -1, -1)]
 
 
-def decision_times(changes, final):
-    """Time of each bit's decision, checked against the sequence the search must show."""
+def decision_times(changes, final, done_at):
+    """Time of each bit's decision, checked against the sequence the search must show.
+
+    Bits 4 to 1 are decided where the code moves on to the next trial. Bit 0 moves the code only
+    when it is cleared, so its decision is taken from done, which follows it by the valid window.
+    """
     tested = tested_codes(final)
     expected = tested[1:] + ([final] if final != tested[-1] else [])
     if [value for _, value in changes] != expected:
         raise ValueError(f"code sequence {[value for _, value in changes]} does not lead to code {final}")
-    first, fourth = changes[0][0], changes[3][0]
-    spacing = (fourth - first) / 3
-    return [first + bit * spacing for bit in range(BITS)]
+    last = done_at - CHECK
+    if len(changes) == BITS and abs(changes[-1][0] - last) > EDGE_SLACK:
+        raise ValueError(f"bit 0 was decided {(done_at - changes[-1][0]) * 1e9:.1f} ns before done, "
+                         f"not {CHECK * 1e9:.0f} ns")
+    times = [time for time, _ in changes[:BITS - 1]] + [last]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("the decisions are not in order")
+    return times
 
 
 def mean_gain(centres, gain_db, start, stop):
@@ -99,7 +111,7 @@ def figures(time, rf_out, en, done, bits, pilot_vpk, probe_vpk, step, freq, vddd
     source = np.where(centres < step, pilot_vpk, probe_vpk)
     gain_db = 20 * np.log10(np.maximum(2 * amplitude / source, 1e-12))
 
-    decided = decision_times(code_changes(time, code, rises[0], done_rises[0]), final)
+    decided = decision_times(code_changes(time, code, rises[0], done_rises[0]), final, done_rises[0])
     pilot_gains = [mean_gain(centres, gain_db, t - LATCH_LEAD - SETTLED, t - LATCH_LEAD) for t in decided]
     kept = [bool(final >> bit & 1) for bit in range(BITS - 1, -1, -1)]
     values = {

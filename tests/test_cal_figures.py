@@ -11,10 +11,11 @@ import cal_figures  # noqa: E402
 FREQ = 4e9
 PILOT = 0.0632456
 PROBE = 0.00632456
-STEP = 650e-9
+STEP = 470e-9
 VDDD = 1.2
-FIRST_DECISION = 295e-9
-SPACING = 50e-9
+# Decisions of bits 4 to 0 with unequal waits, as the logic makes them
+DECISIONS = [205e-9, 255e-9, 305e-9, 330e-9, 355e-9]
+CHECK = 75e-9
 
 
 def pilot_gain(code):
@@ -33,12 +34,12 @@ def search(trip):
     return held
 
 
-def scenario(trip, small_signal_db, step=2.5e-12, t_end=700e-9):
+def scenario(trip, small_signal_db, step=2.5e-12, t_end=520e-9, decisions=DECISIONS):
     time = np.arange(0, t_end, step)
     held = search(trip)
-    slot = np.clip(np.floor((time - FIRST_DECISION) / SPACING).astype(int) + 1, 0, 5)
+    slot = np.searchsorted(np.array(decisions), time, side="right")
     code = np.array(held)[slot]
-    done_at = FIRST_DECISION + 4 * SPACING + 75e-9
+    done_at = decisions[-1] + CHECK
     gain = np.where(time < STEP, pilot_gain(code), small_signal_db)
     source = np.where(time < STEP, PILOT, PROBE)
     rf_out = source / 2 * 10 ** (gain / 20) * np.sin(2 * np.pi * FREQ * time + 0.7)
@@ -108,12 +109,32 @@ def test_tested_codes_of_a_search():
 def test_wrong_sequence_fails():
     changes = [(1.0, 24), (2.0, 20), (3.0, 19), (4.0, 17)]
     with pytest.raises(ValueError):
-        cal_figures.decision_times(changes, 17)
+        cal_figures.decision_times(changes, 17, 5.0)
+
+
+def test_unequal_waits_keep_each_decision_time():
+    changes = [(205e-9, 24), (255e-9, 20), (305e-9, 18), (330e-9, 17)]
+    times = cal_figures.decision_times(changes, 17, 430e-9)
+    assert times == pytest.approx([205e-9, 255e-9, 305e-9, 330e-9, 355e-9])
+
+
+def test_bit_zero_decision_must_match_done():
+    changes = [(205e-9, 24), (255e-9, 20), (305e-9, 18), (330e-9, 17), (355e-9, 16)]
+    assert cal_figures.decision_times(changes, 16, 430e-9)[-1] == pytest.approx(355e-9)
+    with pytest.raises(ValueError):
+        cal_figures.decision_times(changes, 16, 480e-9)
+
+
+def test_trip_uses_the_gain_before_each_latch():
+    values = cal_figures.figures(*scenario(9.3, 8.8, decisions=[205e-9, 230e-9, 280e-9, 305e-9, 330e-9]),
+                                 PILOT, PROBE, STEP, FREQ, VDDD)
+    assert values["code"] == 17
+    assert values["trip_db"] == pytest.approx((9.25 + 9.5) / 2, abs=0.02)
 
 
 def test_late_done_fails():
     time, rf_out, en, done, bits = scenario(9.3, 8.8)
-    done = np.where(time > 640e-9, VDDD, 0.0)
+    done = np.where(time > 460e-9, VDDD, 0.0)
     with pytest.raises(ValueError):
         cal_figures.figures(time, rf_out, en, done, bits, PILOT, PROBE, STEP, FREQ, VDDD)
 
