@@ -1015,3 +1015,54 @@ Instance name read by slang
    slack 0.504 ns at the slow corner and 0.093 ns at the fast corner
    (``signoff sim signoff/almgain.toml flow``), and ``circuits/cal_logic_gates.spice`` was
    regenerated from it (236 cells against 253, two of them fewer flip-flops).
+
+The wake and cal decks end soon after the earlier done. The wake deck asserts hold at 500 ns,
+lowers en at 570 ns (its calibrated gain is the mean of the 50 ns before), re-enables at 650 ns
+and ends at 750 ns, against 900 ns before. After done the gain dips by 0.15 to 0.2 dB while cal
+falls and is back within 0.01 dB of its final value by 510 ns, so the final window starts 10 ns
+after that. The cal deck steps the pilot down at 520 ns and reads the small-signal gain from 540
+to 570 ns, against 650 and 700 ns before. The cal figures take each bit's decision time from the
+code change that it makes, and bit 0's from done less the three-cycle valid window, because the
+waits are no longer equal.
+
+.. list-table:: Wake bench with this logic (``signoff sim signoff/almgain.toml wake``, extracted unit cells)
+   :header-rows: 1
+
+   * - corner
+     - main (dB)
+     - code
+     - t_cal (us)
+     - t_rewake (ns)
+     - en to done (us)
+     - time points
+     - CPU (min)
+   * - tt
+     - 8.81
+     - 13
+     - 0.466
+     - 27.4
+     - 0.461
+     - 39,636
+     - 18.1
+   * - slow_cold
+     - 9.23
+     - 25
+     - 0.467
+     - 42.4
+     - 0.461
+     - 39,572
+     - 22.8
+   * - fast_hot
+     - 8.28
+     - 5
+     - 0.236
+     - 20.4
+     - 0.461
+     - 39,728
+     - 18.5
+
+The gain and t_rewake match the figures of README (CI run of 4d60908, 22-cycle search) within
+0.01 dB and 0.1 ns at every corner, and t_cal falls from 0.57, 0.57 and 0.34 us. The CPU times
+are wall times of single-thread runs on this machine while six other simulations shared it, 27
+to 35 ms a time point, against 8.4 to 14.3 ms a point in that CI run, so the time points are the
+figure to compare with the budget.
