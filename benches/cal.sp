@@ -50,7 +50,7 @@ XC0 code0 0 cparasitic c=10f
 .control
 set num_threads=1
 save rf_out en done code4 code3 code2 code1 code0 rf_in
-tran 20p 570n 0 20p
+tran 20p 540n 0 20p
 wrdata cal.txt rf_out en done code4 code3 code2 code1 code0 rf_in
 .endc
 .end

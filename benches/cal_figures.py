@@ -15,6 +15,9 @@ LATCH_LEAD = 14e-9
 CHECK = 75e-9
 EDGE_SLACK = 2e-9
 HOLD_OFF = 20e-9
+# The chain is linear once the pilot has stepped down and the detector is off, so the small-signal
+# gain is read from 10 ns after the step (within 0.001 dB of the read from 20 to 50 ns after it).
+PROBE_HOLD_OFF = 10e-9
 GLITCH = 5e-9
 
 
@@ -115,7 +118,7 @@ def figures(time, rf_out, en, done, bits, pilot_vpk, probe_vpk, step, freq, vddd
     pilot_gains = [mean_gain(centres, gain_db, t - LATCH_LEAD - SETTLED, t - LATCH_LEAD) for t in decided]
     kept = [bool(final >> bit & 1) for bit in range(BITS - 1, -1, -1)]
     values = {
-        "gain_db": mean_gain(centres, gain_db, step + HOLD_OFF, time[-1]),
+        "gain_db": mean_gain(centres, gain_db, step + PROBE_HOLD_OFF, time[-1]),
         "code": final,
         "gain_code16_db": pilot_gains[0],
         "pilot_gain_db": mean_gain(centres, gain_db, done_rises[0] + HOLD_OFF, step - 1e-9),
