@@ -1066,3 +1066,26 @@ The gain and t_rewake match the figures of README (CI run of 4d60908, 22-cycle s
 are wall times of single-thread runs on this machine while six other simulations shared it, 27
 to 35 ms a time point, against 8.4 to 14.3 ms a point in that CI run, so the time points are the
 figure to compare with the budget.
+
+Cost of a cal sample
+   A profile of tt sample 1 (the cal deck of this logic ending at 570 ns, run by hand from the
+   run folder of ``signoff sim`` with ``.option acct`` and ``rusage all`` at done) gave 29,543
+   time points, 395 of them rejected, and 105,164 Newton iterations in 674 s. The 481 ns up to
+   done took 25,013 points, 92,313 iterations (3.7 a point) and 591 s (88%); the 89 ns after
+   done took 4,530 points at 2.8 iterations a point and 83 s. The device models take 75% of the
+   time, the matrix factorisation 13% and the solution 5%. The step stays at the 20 ps limit
+   nearly everywhere. With a limit of 25 or 30 ps the run to done took 25,587 and 27,757 points,
+   more than at 20 ps, because the truncation error of the 4 GHz tone rejected 4,390 and 7,410
+   steps, so the limit stays at 20 ps. Ending the deck 20 ns after the pilot steps down and
+   reading the small-signal gain from 10 ns after the step moved tt sample 1 from 9.0510 to
+   9.0514 dB with the same code (15), because the chain is linear by then. The deck is now 540 ns
+   long, about 28,000 points, against 35,741 for the 700 ns deck before. At the 8.4 to 14.3 ms a
+   point of the CI run of 4d60908 that is 3.9 to 6.7 minutes a sample, so the budget of 4.5
+   minutes is met only on the faster samples.
+
+   Reading the small-signal gain by an ac analysis in the same run was not taken. The logic in
+   d_cosim starts afresh at every reset, so an operating point after the transient holds code 16
+   or an unknown code, not the calibrated one, and driving the code pins for it would put a
+   source on the logic's outputs inside the chip. The operating point of the enabled chip is
+   also the one that failed or took minutes in the ac bench (RV-11). What the ac read could save
+   is the 12% of the sample after done.

@@ -21,7 +21,7 @@ module cal_logic (
   // for the detector to settle. The MSB is set with cal, so its wait also
   // covers the detector's wake: 69 ns at slow_cold to 0.3 mV of det_b - det_a
   // (0.02 dB), against 87 ns for four cycles. The later bits settle in 18 to
-  // 32 ns there, and bit 0 still missed by 0.45 to 0.6 mV after one cycle at
+  // 32 ns there, and bit 0 was still 0.45 to 0.6 mV off after one cycle at
   // slow_cold and fast_hot, so every later bit gets two cycles (37 ns).
   localparam logic [2:0] CYCLES_BIT4 = 3'd4;
   localparam logic [2:0] CYCLES_BIT3 = 3'd2;

@@ -401,10 +401,22 @@ module tb_cal_logic;
     hold = 1'b0;
   endtask
 
+  // Cycles that the logic gives a trial bit
+  function automatic integer cycles_of(input integer position);
+    case (position)
+      4: cycles_of = dut.CYCLES_BIT4;
+      3: cycles_of = dut.CYCLES_BIT3;
+      2: cycles_of = dut.CYCLES_BIT2;
+      1: cycles_of = dut.CYCLES_BIT1;
+      default: cycles_of = dut.CYCLES_BIT0;
+    endcase
+  endfunction
+
   // Pulse en low for less than a clock period at one point of a wake
   // Positions 4 to 0 fall inside the trial of that bit, 5 between en and cal,
-  // 6 in the valid window and 7 after done. The offset is taken from the
-  // edge that starts the position.
+  // 6 in the valid window and 7 after done. Inside a trial the offset is
+  // taken from the start of its last cycle, so that the pulse meets the
+  // latch edge or the decision edge of that bit.
   task automatic short_pulse(input integer position, input real offset, input real width, input string label);
     real        raised_at;
     real        back_at;
@@ -413,8 +425,10 @@ module tb_cal_logic;
     logic       seen;
     logic [4:0] want;
     raise_en(raised_at);
-    if (position <= 4) wait (dut.state == dut.SEARCH && dut.mask == 5'b00001 << position);
-    else if (position == 5) @(posedge clk);
+    if (position <= 4) begin
+      wait (dut.state == dut.SEARCH && dut.mask == 5'b00001 << position);
+      #((cycles_of(position) - 1) * PERIOD);
+    end else if (position == 5) @(posedge clk);
     else if (position == 6) wait (dut.state == dut.CHECK);
     else wait (done === 1'b1);
     #(offset);
