@@ -1020,8 +1020,8 @@ The wake and cal decks end soon after the earlier done. The wake deck asserts ho
 lowers en at 570 ns (its calibrated gain is the mean of the 50 ns before), re-enables at 650 ns
 and ends at 750 ns, against 900 ns before. After done the gain dips by 0.15 to 0.2 dB while cal
 falls and is back within 0.01 dB of its final value by 510 ns, so the final window starts 10 ns
-after that. The cal deck steps the pilot down at 520 ns and reads the small-signal gain from 540
-to 570 ns, against 650 and 700 ns before. The cal figures take each bit's decision time from the
+after that. The cal deck steps the pilot down at 520 ns, reads the small-signal gain from 530 ns
+and ends at 540 ns (see the next entry), against 650 and 700 ns before. The cal figures take each bit's decision time from the
 code change that it makes, and bit 0's from done less the three-cycle valid window, because the
 waits are no longer equal.
 
@@ -1079,8 +1079,8 @@ Cost of a cal sample
    steps, so the limit stays at 20 ps. Ending the deck 20 ns after the pilot steps down and
    reading the small-signal gain from 10 ns after the step moved tt sample 1 from 9.0510 to
    9.0514 dB with the same code (15), because the chain is linear by then. The deck is now 540 ns
-   long, about 28,000 points, against 35,741 for the 700 ns deck before. At the 8.4 to 14.3 ms a
-   point of the CI run of 4d60908 that is 3.9 to 6.7 minutes a sample, so the budget of 4.5
+   long, about 27,650 points, against 35,741 for the 700 ns deck before. At the 8.4 to 14.3 ms a
+   point of the CI run of 4d60908 that is 3.9 to 6.6 minutes a sample, so the budget of 4.5
    minutes is met only on the faster samples.
 
    Reading the small-signal gain by an ac analysis in the same run was not taken. The logic in
@@ -1089,3 +1089,82 @@ Cost of a cal sample
    source on the logic's outputs inside the chip. The operating point of the enabled chip is
    also the one that failed or took minutes in the ac bench (RV-11). What the ac read could save
    is the 12% of the sample after done.
+
+.. list-table:: Cal bench with this logic and the 540 ns deck (``signoff sim signoff/almgain.toml cal --samples 3 -j 1``, extracted unit cells)
+   :header-rows: 1
+
+   * - corner and sample
+     - gain after calibration (dB)
+     - code
+     - gain at code 16 (dB)
+     - trip (dB)
+     - time points
+     - CPU (min)
+   * - tt 1
+     - 9.051
+     - 15
+     - 9.168
+     - 9.053
+     - 27,621
+     - 12.9
+   * - tt 2
+     - 9.058
+     - 10
+     - 10.397
+     - 9.037
+     - 27,641
+     - 13.2
+   * - tt 3
+     - 8.961
+     - 12
+     - 9.744
+     - 8.952
+     - 27,637
+     - 13.9
+   * - slow_cold 1
+     - 9.527
+     - 26
+     - 7.154
+     - 9.437
+     - 27,572
+     - 18.3
+   * - slow_cold 2
+     - 9.686
+     - 22
+     - 8.173
+     - 9.518
+     - 27,635
+     - 18.3
+   * - fast_hot 1
+     - 8.433
+     - 7
+     - 10.991
+     - 8.603
+     - 27,666
+     - 12.5
+   * - fast_hot 2
+     - 8.583
+     - 3
+     - 12.315
+     - 8.762
+     - 27,710
+     - 12.2
+   * - fast_hot 3
+     - 8.856
+     - 5
+     - 11.761
+     - 9.010
+     - 27,679
+     - 12.9
+
+Every sample meets cal_gain, and done comes 0.4605 to 0.4606 us after en in each. The figures
+fall inside the ranges of the 10 samples a corner of the CI run of 4d60908 (8.69 to 9.06, 9.07
+to 9.69 and 8.20 to 8.86 dB). The full 10 samples were not run. The CPU times are wall times of single-thread
+runs while other simulations shared the machine, 26 to 29 ms a point at tt and fast_hot and
+40 ms at slow_cold. At the 8.4 to 14.3 ms a point of the CI run, about 27,650 points are 3.9 to
+6.6 minutes a sample, and the wake deck's 39,600 points 5.5 to 9.4 minutes a corner, so neither
+budget (4.5 and 9 minutes) holds at the costly end. The remaining cost is the time points of the
+search itself (3.7 Newton iterations a point, three quarters of it in the device models), which
+only a shorter search or fewer devices in the whole-circuit decks would cut further. The time
+limits in ``signoff/almgain.toml`` are four times the longest runs here: 75 minutes for a cal
+sample and 95 minutes for the wake bench.
