@@ -1135,6 +1135,13 @@ Cost of a cal sample
      - 9.518
      - 27,635
      - 18.3
+   * - slow_cold 3
+     - 9.337
+     - 25
+     - 7.444
+     - 9.231
+     - 27,598
+     - 15.3
    * - fast_hot 1
      - 8.433
      - 7
