@@ -1139,3 +1139,248 @@ without the new switches in bias_ptat (every method fails, transient included); 
 74.3 and 61.1 degrees in the table above are from before the loop bench's 1 Gohm shunt and Rs1
 in rsil.
 
+Calibration timing
+------------------
+
+The search waits are sized from the cal_settle bench (``make cal_settle CORNER=slow_cold``,
+``benches/cal_settle.sp`` in ``benches/blocks.toml``, schematic cells). It runs the chip without
+its logic, with sources that play a search on the clock edges and the -20 dBm pilot on: en rises,
+cal and the MSB (code 16) come 76 ns later, the shortest en to cal of the logic, and bits 3 to 0
+follow 50 ns apart. Four runs cover vctrl at 0 and 2 V, each with the search that keeps every bit
+(codes 0, 16, 24, 28, 30, 31) and the one that clears every bit (codes 31, 16, 8, 4, 2, 1), so
+that every step is seen in both directions. ``benches/cal_settle_figures.py`` gives, for every
+step, the time after which det_b - det_a stays within 0.3 mV of its final value (0.02 dB at the
+lowest slope of 14 mV/dB), averaged over one pilot period and read outside the 2 ns that follow
+each clock edge, where the comparator kicks both detector outputs by up to 1 mV after it has
+decided. vsteer_p - vsteer_n is timed to an eighth of its own LSB. A bit given N cycles has
+N x 25 - 12.9 ns before the falling edge on which the comparator latches, because the code
+leaves its flop 0.4 ns after the rising edge.
+
+.. list-table:: Settling after each step, worst of the four runs (ns)
+   :header-rows: 1
+
+   * - step
+     - slow_cold: det_b - det_a
+     - slow_cold: vsteer
+     - fast_hot: det_b - det_a
+     - fast_hot: vsteer
+     - time before the latch
+   * - cal and MSB
+     - 69.3
+     - 6.4
+     - 65.7
+     - 6.2
+     - 87.1 (4 cycles)
+   * - bit 3, 8 LSB
+     - 31.7
+     - 3.6
+     - 23.0
+     - 2.4
+     - 37.1 (2 cycles)
+   * - bit 2, 4 LSB
+     - 27.9
+     - 3.2
+     - 19.3
+     - 2.1
+     - 37.1 (2 cycles)
+   * - bit 1, 2 LSB
+     - 23.2
+     - 2.7
+     - 17.3
+     - 1.8
+     - 37.1 (2 cycles)
+   * - bit 0, 1 LSB
+     - 17.9
+     - 2.3
+     - 14.7
+     - 1.5
+     - 37.1 (2 cycles)
+
+slow_cold is the worst corner. The steering nodes settle within 7 ns, with vctrl at 2 V as well,
+so the detector sets every wait. Its difference keeps a slow tail: after one cycle (12.1 ns)
+0.45 to 0.6 mV of a 1 LSB step (2.8 to 5.5 mV) is left at slow_cold and fast_hot, and 0.8 to
+1.2 mV of a 2 LSB step, so no bit can be decided one cycle after it is set. The common mode of
+det_a and det_b rises for 100 to 135 ns after cal (to within 3 mV) and the cell bias vb1 moves
+for 9 to 14 ns as the detector draws its current, but neither changes the difference by more
+than the 0.3 mV above. With vctrl at 0 and at 2 V the figures agree to 0.1 ns, because cal holds
+the converter at its plateau within 7 ns.
+
+The logic sets the MSB when it raises cal, waits four cycles for the MSB and two for each later
+bit, and keeps the valid window of three cycles after the last decision, so done comes 18 to 19
+cycles (0.45 to 0.475 us) after en, against 22 to 23 before. The target of 16 to 18 cycles needs
+one-cycle bits, which the detector's tail above does not allow at 0.3 mV. The Icarus bench models
+the same settling: its comparator answers wrongly until 70 ns after cal and until 18 to 32 ns
+after a code step (by the size of the step), so a logic that decides a bit one cycle early fails
+it. It also pulses en low for 18 ns and for 2 ns at eight points of a wake (between en and cal,
+in the trial of each bit, in the valid window and after done), on the latch edge and across the
+decision edge, and checks that each pulse drops cal and done, aborts the search and leads to
+exactly one new search with the right code.
+
+Instance name read by slang
+   The clock gate's kit cell was named ``cell``, a Verilog keyword that read_slang refuses, so
+   the flow and the gate generator read the source with read_verilog. The instance is now
+   ``kit_cell``, and both read it with read_slang (``SYNTH_HDL_FRONTEND = slang`` in
+   ``flow/config.mk``). The flow run of this logic met its rows: no routing violation, worst
+   slack 0.504 ns at the slow corner and 0.093 ns at the fast corner
+   (``signoff sim signoff/almgain.toml flow``), and ``circuits/cal_logic_gates.spice`` was
+   regenerated from it (236 cells against 253, two of them fewer flip-flops).
+
+The wake and cal decks end soon after the earlier done. The wake deck asserts hold at 500 ns,
+lowers en at 570 ns (its calibrated gain is the mean of the 50 ns before), re-enables at 650 ns
+and ends at 750 ns, against 900 ns before. After done the gain dips by 0.15 to 0.2 dB while cal
+falls and is back within 0.01 dB of its final value by 510 ns, so the final window starts 10 ns
+after that. The cal deck steps the pilot down at 520 ns, reads the small-signal gain from 530 ns
+and ends at 540 ns (see the next entry), against 650 and 700 ns before. The cal figures take each bit's decision time from the
+code change that it makes, and bit 0's from done less the three-cycle valid window, because the
+waits are no longer equal.
+
+.. list-table:: Wake bench with this logic (``signoff sim signoff/almgain.toml wake``, extracted unit cells)
+   :header-rows: 1
+
+   * - corner
+     - main (dB)
+     - code
+     - t_cal (us)
+     - t_rewake (ns)
+     - en to done (us)
+     - time points
+     - CPU (min)
+   * - tt
+     - 8.81
+     - 13
+     - 0.466
+     - 27.4
+     - 0.461
+     - 39,636
+     - 18.1
+   * - slow_cold
+     - 9.23
+     - 25
+     - 0.467
+     - 42.4
+     - 0.461
+     - 39,572
+     - 22.8
+   * - fast_hot
+     - 8.28
+     - 5
+     - 0.236
+     - 20.4
+     - 0.461
+     - 39,728
+     - 18.5
+
+The gain and t_rewake match the figures of README (CI run of 4d60908, 22-cycle search) within
+0.01 dB and 0.1 ns at every corner, and t_cal falls from 0.57, 0.57 and 0.34 us. The CPU times
+are wall times of single-thread runs on this machine while six other simulations shared it, 27
+to 35 ms a time point, against 8.4 to 14.3 ms a point in that CI run, so the time points are the
+figure to compare with the budget.
+
+Cost of a cal sample
+   A profile of tt sample 1 (the cal deck of this logic ending at 570 ns, run by hand from the
+   run folder of ``signoff sim`` with ``.option acct`` and ``rusage all`` at done) gave 29,543
+   time points, 395 of them rejected, and 105,164 Newton iterations in 674 s. The 481 ns up to
+   done took 25,013 points, 92,313 iterations (3.7 a point) and 591 s (88%); the 89 ns after
+   done took 4,530 points at 2.8 iterations a point and 83 s. The device models take 75% of the
+   time, the matrix factorisation 13% and the solution 5%. The step stays at the 20 ps limit
+   nearly everywhere. With a limit of 25 or 30 ps the run to done took 25,587 and 27,757 points,
+   more than at 20 ps, because the truncation error of the 4 GHz tone rejected 4,390 and 7,410
+   steps, so the limit stays at 20 ps. Ending the deck 20 ns after the pilot steps down and
+   reading the small-signal gain from 10 ns after the step moved tt sample 1 from 9.0510 to
+   9.0514 dB with the same code (15), because the chain is linear by then. The deck is now 540 ns
+   long, about 27,650 points, against 35,741 for the 700 ns deck before. At the 8.4 to 14.3 ms a
+   point of the CI run of 4d60908 that is 3.9 to 6.6 minutes a sample, so the budget of 4.5
+   minutes is met only on the faster samples.
+
+   Reading the small-signal gain by an ac analysis in the same run was not taken. The logic in
+   d_cosim starts afresh at every reset, so an operating point after the transient holds code 16
+   or an unknown code, not the calibrated one, and driving the code pins for it would put a
+   source on the logic's outputs inside the chip. The operating point of the enabled chip is
+   also the one that failed or took minutes in the ac bench (RV-11). What the ac read could save
+   is the 12% of the sample after done.
+
+.. list-table:: Cal bench with this logic and the 540 ns deck (``signoff sim signoff/almgain.toml cal --samples 3 -j 1``, extracted unit cells)
+   :header-rows: 1
+
+   * - corner and sample
+     - gain after calibration (dB)
+     - code
+     - gain at code 16 (dB)
+     - trip (dB)
+     - time points
+     - CPU (min)
+   * - tt 1
+     - 9.051
+     - 15
+     - 9.168
+     - 9.053
+     - 27,621
+     - 12.9
+   * - tt 2
+     - 9.058
+     - 10
+     - 10.397
+     - 9.037
+     - 27,641
+     - 13.2
+   * - tt 3
+     - 8.961
+     - 12
+     - 9.744
+     - 8.952
+     - 27,637
+     - 13.9
+   * - slow_cold 1
+     - 9.527
+     - 26
+     - 7.154
+     - 9.437
+     - 27,572
+     - 18.3
+   * - slow_cold 2
+     - 9.686
+     - 22
+     - 8.173
+     - 9.518
+     - 27,635
+     - 18.3
+   * - slow_cold 3
+     - 9.337
+     - 25
+     - 7.444
+     - 9.231
+     - 27,598
+     - 15.3
+   * - fast_hot 1
+     - 8.433
+     - 7
+     - 10.991
+     - 8.603
+     - 27,666
+     - 12.5
+   * - fast_hot 2
+     - 8.583
+     - 3
+     - 12.315
+     - 8.762
+     - 27,710
+     - 12.2
+   * - fast_hot 3
+     - 8.856
+     - 5
+     - 11.761
+     - 9.010
+     - 27,679
+     - 12.9
+
+Every sample meets cal_gain, and done comes 0.4605 to 0.4606 us after en in each. The figures
+fall inside the ranges of the 10 samples a corner of the CI run of 4d60908 (8.69 to 9.06, 9.07
+to 9.69 and 8.20 to 8.86 dB). The full 10 samples were not run. The CPU times are wall times of single-thread
+runs while other simulations shared the machine, 26 to 29 ms a point at tt and fast_hot and
+40 ms at slow_cold. At the 8.4 to 14.3 ms a point of the CI run, about 27,650 points are 3.9 to
+6.6 minutes a sample, and the wake deck's 39,600 points 5.5 to 9.4 minutes a corner, so neither
+budget (4.5 and 9 minutes) holds at the costly end. The remaining cost is the time points of the
+search itself (3.7 Newton iterations a point, three quarters of it in the device models), which
+only a shorter search or fewer devices in the whole-circuit decks would cut further. The time
+limits in ``signoff/almgain.toml`` are four times the longest runs here: 75 minutes for a cal
+sample and 95 minutes for the wake bench.
