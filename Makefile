@@ -3,13 +3,13 @@
 CONFIG ?= signoff/almgain.toml
 CORNER ?= tt
 BENCHES := cal ac wake headroom supply startup loop logic flow
-BLOCK_BENCHES := converter detector noise selfheat logic_power unit_cell_1 unit_cell_2
+BLOCK_BENCHES := converter detector noise selfheat logic_power unit_cell_1 unit_cell_2 cal_ratio
 CROSSING_BENCHES := startup loop supply converter headroom detector unit_cell_1 unit_cell_2
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,passive_slow,passive_fast
 JOBS ?= 2
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl layout extract layout-png test signoff pending crossings clean $(BENCHES) $(BLOCK_BENCHES)
+.PHONY: all setup rtl layout extract layout-png test signoff pending crossings cal-crossings clean $(BENCHES) $(BLOCK_BENCHES)
 
 all: rtl layout extract
 
@@ -67,6 +67,10 @@ crossings: setup rtl
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/blocks.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/$$bench || exit 1; \
 	done
+
+# Calibrate the nominal chip once at each crossing, without mismatch
+cal-crossings: setup rtl
+	signoff sim benches/blocks.toml cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/cal
 
 # Run the whole sign-off
 signoff: setup rtl layout extract

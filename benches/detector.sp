@@ -42,10 +42,10 @@ Rterm rf_in 0 50
 
 * Amplifier output, Thevenin 25 ohm into 50 ohm
 * Gain in dB on node gain: 11 through the wake, then one step a cycle after each rising edge.
-* The steps straddle 9.1 dB, where the taps (0.03 dB above 9 dB) and the gain scale of this bench put the trip.
-Vseq gain_seq 0 PWL(0 11.1 175.1n 11.1 175.3n 7.1 200.1n 7.1 200.3n 8.1 225.1n 8.1 225.3n 8.6
-+ 250.1n 8.6 250.3n 8.93 275.1n 8.93 275.3n 9.3 300.1n 9.3 300.3n 9.6
-+ 325.1n 9.6 325.3n 9.27 350.1n 9.27 350.3n 10.1 375.1n 10.1 375.3n 11.1)
+* The steps straddle 9.23 dB, where the taps (0.16 dB above 9 dB) and the gain scale of this bench put the trip.
+Vseq gain_seq 0 PWL(0 11.1 175.1n 11.1 175.3n 7.1 200.1n 7.1 200.3n 8.1 225.1n 8.1 225.3n 8.73
++ 250.1n 8.73 250.3n 9.06 275.1n 9.06 275.3n 9.43 300.1n 9.43 300.3n 9.73
++ 325.1n 9.73 325.3n 9.4 350.1n 9.4 350.3n 10.1 375.1n 10.1 375.3n 11.1)
 Bgain gain 0 V=({mode} > 0.5) ? v(gain_seq) : {gtest}
 Bout rf_out_s 0 V=1.5*{ain}*pow(10, v(gain)/20)*sin(2*pi*{frf}*time)
 Rout rf_out_s rf_out 25
@@ -61,7 +61,7 @@ set num_threads=1
 save v(det_a) v(det_b) v(cmp) i(VDET) i(VDDD)
 setplot const
 let bad = 0
-let trip_est = 9.1
+let trip_est = 9.23
 let trip_20 = -1
 let trip_30 = -1
 let level = 0
@@ -99,8 +99,8 @@ end
 * Read each decision just before the next rising edge
 let errors = 0
 let k = 0
-compose gains values 7.1 8.1 8.6 8.93 9.3 9.6 9.27 10.1 11.1
-foreach name 7p1 8p1 8p6 8p93 9p3 9p6 9p27 10p1 11p1
+compose gains values 7.1 8.1 8.73 9.06 9.43 9.73 9.4 10.1 11.1
+foreach name 7p1 8p1 8p73 9p06 9p43 9p73 9p4 10p1 11p1
   let tsample = 199n + 25n*k
   let c = -1
   meas tran c find v(cmp) at=$&tsample
@@ -109,7 +109,7 @@ foreach name 7p1 8p1 8p6 8p93 9p3 9p6 9p27 10p1 11p1
   end
   let decision = c gt 0.6
   echo "cmp_$name = $&decision"
-  let expected = gains[k] gt 9.1
+  let expected = gains[k] gt 9.23
   if decision ne expected
     let errors = errors + 1
   end
@@ -120,41 +120,41 @@ if bad eq 0
 end
 
 * Settled levels and slope
-let d86 = -9
-let d893 = -9
-let d93 = -9
-let d96 = -9
+let d873 = -9
+let d906 = -9
+let d943 = -9
+let d973 = -9
 let d11 = -9
-let b86 = -9
-let b893 = -9
-let b96 = -9
-let b927 = -9
-let a96 = -9
-meas tran d86 avg diff from=245n to=249n
-meas tran d893 avg diff from=270n to=274n
-meas tran d93 avg diff from=295n to=299n
-meas tran d96 avg diff from=320n to=324n
+let b873 = -9
+let b906 = -9
+let b973 = -9
+let b94 = -9
+let a973 = -9
+meas tran d873 avg diff from=245n to=249n
+meas tran d906 avg diff from=270n to=274n
+meas tran d943 avg diff from=295n to=299n
+meas tran d973 avg diff from=320n to=324n
 meas tran d11 avg diff from=395n to=399n
-meas tran b86 avg v(det_b) from=245n to=249n
-meas tran b893 avg v(det_b) from=270n to=274n
-meas tran b96 avg v(det_b) from=320n to=324n
-meas tran b927 avg v(det_b) from=345n to=349n
-meas tran a96 avg v(det_a) from=320n to=324n
-let levels_ok = b86 gt 0 & b893 gt 0 & b96 gt 0 & b927 gt 0 & a96 gt 0 & d86 gt -9 & d893 gt -9 & d93 gt -9 & d96 gt -9 & d11 gt -9
-let slope = (d96 - d86)*1e3
-let slope_b = (b96 - b86)*1e3
-let det_cm = a96
-let trip_est = 8.93 + 0.37*(0 - d893)/(d93 - d893)
+meas tran b873 avg v(det_b) from=245n to=249n
+meas tran b906 avg v(det_b) from=270n to=274n
+meas tran b973 avg v(det_b) from=320n to=324n
+meas tran b94 avg v(det_b) from=345n to=349n
+meas tran a973 avg v(det_a) from=320n to=324n
+let levels_ok = b873 gt 0 & b906 gt 0 & b973 gt 0 & b94 gt 0 & a973 gt 0 & d873 gt -9 & d906 gt -9 & d943 gt -9 & d973 gt -9 & d11 gt -9
+let slope = (d973 - d873)*1e3
+let slope_b = (b973 - b873)*1e3
+let det_cm = a973
+let trip_est = 9.06 + 0.37*(0 - d906)/(d943 - d906)
 if levels_ok & slope gt 0 & slope_b gt 0
   echo "slope_mv_db = $&slope"
   echo "det_cm = $&det_cm"
   echo "trip_det_db = $&trip_est"
 else
-  let trip_est = 9.1
+  let trip_est = 9.23
   let bad = bad + 1
 end
 if bad gt 0
-  let trip_est = 9.1
+  let trip_est = 9.23
 end
 
 * Wake from a cold detector, 150 ns after cal
@@ -166,13 +166,13 @@ if bad eq 0 & d175 gt -9
 end
 
 * Settling after 0.33 dB steps down and up, on det_b and on det_b - det_a
-meas tran d927 avg diff from=345n to=349n
+meas tran d94 avg diff from=345n to=349n
 let tol = 0.05*slope*1e-3
 let tol_b = 0.05*slope_b*1e-3
-let level_dn = d927 + tol
-let level_up = d893 - tol
-let level_dn_b = b927 + tol_b
-let level_up_b = b893 - tol_b
+let level_dn = d94 + tol
+let level_up = d906 - tol
+let level_dn_b = b94 + tol_b
+let level_up_b = b906 - tol_b
 let t_dn = -1
 let t_up = -1
 let t_dn_b = -1

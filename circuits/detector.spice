@@ -49,7 +49,7 @@ XRvbuf vsw vbuf gnd rppd w=4u l=6.9u ; buffer collectors about 0.5 V below vsw
 XCvbuf vbuf gnd cap_cmim w=25.8u l=25.8u
 
 * Input tap
-* 37 like units in parallel, the Thevenin resistance of the output tap
+* 37.32 like units in parallel, the Thevenin resistance of the output tap
 XRtap_a0 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a1 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a2 rf_in tap_a gnd rppd w=0.5u l=11.27u
@@ -87,11 +87,12 @@ XRtap_a33 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a34 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a35 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a36 rf_in tap_a gnd rppd w=0.5u l=11.27u
+XRtap_a37 rf_in tap_a gnd rppd w=0.5u l=36.02u ; a 0.318 unit, as the output tap's last shunt unit
 XCw_tap_a tap_a gnd cparasitic c=10f
 
 * Output tap
-* 13 units from rf_out and 23.75 to gnd divide by 36.75/13 (9.03 dB). The 0.03 dB above 9 dB
-* centres the calibrated |S21| at the typical corner (see the design notes).
+* 13 units from rf_out and 24.32 to gnd divide by 37.32/13 (9.16 dB). The 0.16 dB above 9 dB
+* puts the calibrated |S21| of slow_cold and fast_hot equally far from 9 dB (see the design notes).
 XRtap_b0 rf_out tap_b gnd rppd w=0.5u l=11.27u
 XRtap_b1 rf_out tap_b gnd rppd w=0.5u l=11.27u
 XRtap_b2 rf_out tap_b gnd rppd w=0.5u l=11.27u
@@ -128,7 +129,8 @@ XRshunt_b19 tap_b gnd gnd rppd w=0.5u l=11.27u
 XRshunt_b20 tap_b gnd gnd rppd w=0.5u l=11.27u
 XRshunt_b21 tap_b gnd gnd rppd w=0.5u l=11.27u
 XRshunt_b22 tap_b gnd gnd rppd w=0.5u l=11.27u
-XRshunt_b23 tap_b gnd gnd rppd w=0.5u l=15.03u ; a 0.75 unit, moves the trip 0.05 dB down
+XRshunt_b23 tap_b gnd gnd rppd w=0.5u l=11.27u
+XRshunt_b24 tap_b gnd gnd rppd w=0.5u l=36.02u ; a 0.318 unit, moves the trip 0.13 dB up
 XCw_tap_b tap_b gnd cparasitic c=10f
 
 * Preamplifier A
