@@ -606,9 +606,13 @@ Tap centring
    the cal bench at tt the input match takes 0.12 dB off S21 against the detector's ratio,
    compression at the pilot adds 0.14 dB and quantisation takes about 0.11 dB, so the extra
    0.085 dB centred the calibrated S21 at 9.00 dB (mean of 10 samples). With the detector bias
-   below, the last shunt unit is three quarters wide (36.75/13, 9.03 dB), which moved the trip
-   0.05 dB down and gave a mean of 8.92 dB at tt (cal bench, schematic cells, helper run);
-   37/13 is expected to give about 8.98 dB but was not simulated.
+   below, the last shunt unit became a 0.75 unit (36.75/13, 9.03 dB), which gave a mean of
+   8.92 dB at tt (cal bench, schematic cells). The whole CI run of e015324 then gave means of
+   8.90, 9.33 and 8.43 dB at tt, slow_cold and fast_hot, so fast_hot lay 0.57 dB below 9 dB and
+   slow_cold 0.33 dB above it. The shunt side is now 24 units and a 0.318 unit (37.32/13,
+   9.16 dB), which moves the trip 0.133 dB up and puts the two extreme corners' means about
+   equally far from 9 dB. Channel A has the same 0.318 unit beside its 37, so that its series
+   resistance stays equal to channel B's Thevenin resistance.
 
 Detector bench bias
    The bench's reference current now scales as 260/rsh of rppd, as bias_ptat's Delta-Vbe over
@@ -639,51 +643,138 @@ Slope below the plan
    18.9 mV/dB at tt. Reaching the plan needs a second gain stage or the offset phase in the SAR
    logic, and neither is built.
 
+Trip point against the corner
+   In the CI run of e015324 the comparator's trip point in S21 terms (trip_db) moved with the
+   corner, with means of 8.91, 9.25 and 8.61 dB at tt, slow_cold and fast_hot. The cal_ratio
+   bench (``make cal_ratio``) holds the chip in its cal state on the -20 dBm pilot, steps the
+   code from 0 to 30 in steps of 3, and reads det_b - det_a against the gain, the input match
+   and the detector's own ratio of rf_out to rf_in at each step. On the nominal chip with the
+   extracted unit cells and the 36.75/13 taps (the bench's deck run outside ``signoff`` with the
+   cells of the cal bench, because ``benches/blocks.toml`` names no layout), det_b - det_a
+   crosses zero at:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - trip, rf_out over rf_in
+        - 20 log of 1 + Gamma_in
+        - trip, S21
+        - slope
+      * - tt
+        - 9.040 dB
+        - -0.131 dB
+        - 8.909 dB
+        - 18.9 mV/dB
+      * - slow_cold
+        - 9.065 dB
+        - +0.142 dB
+        - 9.206 dB
+        - 14.3 mV/dB
+      * - fast_hot
+        - 9.036 dB
+        - -0.421 dB
+        - 8.615 dB
+        - 18.9 mV/dB
+
+   The detector's ratio holds within 0.03 dB over the corners, so the shift of the trip in S21
+   terms is the input match. Rterm is rppd, whose sheet resistance is 10% low at fast_hot and
+   10% high at slow_cold, and Zin moves from about 48.5 ohm at tt to 45.5 and 51.7 ohm. No
+   on-chip ratio senses this term, because every resistor and capacitor on the chip moves with
+   its corner and only the external 50 ohm is fixed, so it stands in the residue with its
+   measured size. The cal bench's trip_ratio_db is the middle of the search's last bracket,
+   which is 0.20 to 0.30 dB wide, so its corner means (about 9.04, 9.11 and 9.03 dB in the CI
+   run) scatter within that width. The nominal chip's brackets in the cal bench (9.043, 9.130
+   and 8.956 dB) all hold the figures above. At the trip the fundamental at channel B's tap is
+   0.006, 0.029 and 0.003 dB above channel A's. The peak reading of the compressed output
+   therefore moves the trip by only 0.03 dB at slow_cold, where the chain compresses 0.17 dB at
+   the pilot, which is about 0.17 dB per dB and not the 0.85 dB per dB that the sample fit of
+   attempt 3 suggested.
+
+   Two mismatch draws at fast_hot (seeds 1 and 2, same deck, cells and taps) put the trip at
+   9.178 and 8.958 dB. Of the shift from 9.036 dB, +0.109 and -0.055 dB lie after the taps
+   (preamplifiers, followers and rectifiers) and +0.04 and -0.02 dB in the taps. The
+   comparator's offset comes on top.
+
+Gain step when cal falls
+   The gain that the search settles is not quite the gain after calibration. With the code held
+   at 5 at fast_hot (scratch copy of the cal_ratio deck, extracted cells), rf_out over rf_in
+   fell by 0.138 dB when cal fell, and by 0.140 dB with the detector and comparator held on, so
+   the step comes from the converter's cal state against vctrl at 0 V (see Soft converter
+   plateau at 85 C) and not from the detector. The cal bench on the nominal chip shows the same
+   step, -0.016, +0.006 and -0.138 dB at tt, slow_cold and fast_hot. At the same time the
+   detector's input tap lets go of rf_in, which raises the match by 0.031 to 0.046 dB.
+
 Calibration residue
-   The residue from measured terms, relative to the tt value that the tap takes (systematic
-   terms add, random terms in quadrature), from the cal bench of attempt 3 and the detector
-   bench (schematic cells, helper runs):
+   The residue from measured terms at the two temperature ends, as the offset of the mean
+   calibrated gain from 9.0 dB (systematic terms add, random terms in quadrature). The
+   systematic terms are from the nominal chip with the extracted unit cells (cal bench with
+   ``--samples 0`` and the cal_ratio deck above, 36.75/13 taps, with the tap's 0.133 dB added),
+   the random term from the cal bench's samples with the 37.32/13 taps (attempt 4 below).
 
    .. list-table::
       :header-rows: 1
 
       * - term
         - kind
-        - slow_cold
-        - fast_hot
-      * - input match, 20 log of 1 + Gamma_in at the pilot: -0.111 to -0.127 dB at tt, +0.143
-          to +0.164 dB at slow_cold, -0.403 to -0.415 dB at fast_hot
+        - slow_cold (-40 C)
+        - fast_hot (85 C)
+      * - tap and detector trip at tt, rf_out over rf_in (9.040 dB measured with 36.75/13,
+          9.173 dB with 37.32/13)
         - systematic
-        - +0.28 dB
-        - -0.29 dB
-      * - compression at the pilot (0.09 to 0.23 dB at tt, 0.09 to 0.66 dB at slow_cold,
-          0.09 dB at fast_hot), counted 1.85 times because the peak reading moves the trip
-          0.85 dB per dB
+        - +0.17 dB
+        - +0.17 dB
+      * - the ratio's corner shift against tt (9.065 and 9.036 dB against 9.040 dB)
         - systematic
-        - -0.09 to +0.96 dB
-        - -0.09 dB
-      * - quantisation, pilot gain below the bracket: 0.09 to 0.12 dB at tt, 0.03 to 0.07 dB
-          at slow_cold, 0.21 to 0.24 dB at fast_hot
+        - +0.03 dB
+        - 0.00 dB
+      * - input match during the search, 20 log of 1 + Gamma_in against the external 50 ohm
+          (-0.131 dB at tt), which no on-chip ratio senses
         - systematic
-        - +0.07 dB
-        - -0.13 dB
-      * - detector trip against corner: 9.061, 9.098 and 9.134 dB
+        - +0.14 dB
+        - -0.42 dB
+      * - the detector's input tap let go when cal falls
         - systematic
-        - -0.04 dB
-        - +0.04 dB
-      * - trip ratio under mismatch: sigma 0.081 dB at tt, 0.17 dB at slow_cold after the
-          compression term
-        - random, 3 sigma
-        - 0.51 dB
-        - 0.24 dB
-      * - total
+        - +0.05 dB
+        - +0.03 dB
+      * - gain step when cal falls, the converter's cal state against vctrl at 0 V
+        - systematic
+        - +0.01 dB
+        - -0.14 dB
+      * - quantisation, half a trim step below the trip on average (steps of about 0.20 and
+          0.30 dB)
+        - systematic
+        - -0.10 dB
+        - -0.15 dB
+      * - compression at the pilot, small-signal gain above the pilot gain at the final code
+        - systematic
+        - +0.17 dB
+        - +0.08 dB
+      * - total systematic
         -
-        - +0.22 to +1.27 dB, +-0.51 dB
-        - -0.47 dB, +-0.24 dB
+        - +0.47 dB (9.47 dB)
+        - -0.43 dB (8.57 dB)
+      * - random: detector and comparator offsets, tap mismatch, quantisation within a step,
+          compression against the code; 3 sigma of the calibrated gain's samples
+        - random, 3 sigma
+        - 0.46 dB (sigma 0.15 dB, 4 samples)
+        - 0.70 dB (sigma 0.23 dB, 6 samples)
+      * - mean less and plus 3 sigma
+        -
+        - 9.01 to 9.93 dB
+        - 7.87 to 9.27 dB
 
-   tt is 0 +-0.24 dB about its measured mean of 8.92 dB. At slow_cold the residue exceeds the
-   0.9 dB at which the plan asks for the offset phase, but most of it is compression, which the
-   offset phase would not remove.
+   The two ends sit 0.90 dB apart, and 0.56 dB of that is the input match, which no tap can
+   take out. At slow_cold the row holds with 0.07 dB to spare at three sigma. At fast_hot the
+   mean less three sigma is 7.87 dB (7.92 dB about the samples' own mean), so the row is not
+   met there, and no tap setting fits both ends, because the span and both three-sigma terms
+   add to 2.06 dB against the row's 2.0 dB. The plan's fix for the random term is the offset
+   phase, in which both channels see rf_in and the comparator stores the difference. It is not
+   built, because the logic is being changed elsewhere. It would cancel everything after its
+   input switches, which carried +0.109 and -0.055 dB of the trip in the two mismatch draws at
+   fast_hot, and leave the taps' own mismatch (about 0.03 dB). The other lever lies in the
+   converter: closing its cal-state gap at 85 C would take 0.14 dB off the span and let the tap
+   come 0.09 dB down.
 
 Calibration under mismatch
 --------------------------
@@ -847,6 +938,102 @@ Compression read at the peak (cal_gain, attempt 3)
         - 8.169
         - 9.211
         - 0.155
+
+Calibrated gain over the corners (cal_gain, attempt 4)
+   The whole CI run of e015324 (extracted cells, 10 samples a corner) gave means of 8.90, 9.33
+   and 8.43 dB (sigma 0.12, 0.19 and 0.20 dB) at tt, slow_cold and fast_hot, so the mean less
+   three sigma at fast_hot was 7.84 dB. The terms of the residue above split the 0.90 dB between
+   slow_cold and fast_hot into the input match (0.56 dB), the converter's cal step (0.14 dB),
+   compression (0.09 dB), quantisation (0.05 dB) and the detector's ratio (0.03 dB). The taps
+   were moved to 37.32/13 to put the two extremes equally far from 9 dB, and the cal bench
+   (``signoff sim signoff/almgain.toml cal --corner CORNER --samples 6 -j 1``, extracted cells,
+   stopped early where fewer samples are given, seeds 1 up) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - samples
+        - calibrated gain, mean and sigma
+        - mean less and plus 3 sigma
+        - trip_db, trip_ratio_db (means)
+        - codes
+        - wall time a sample
+      * - tt
+        - 3 (1 to 3)
+        - 9.17 dB, 0.12 dB (9.05 to 9.28 dB)
+        - 8.83 to 9.52 dB
+        - 9.16 dB, 9.28 dB
+        - 10 to 16
+        - 14 to 18 min
+      * - slow_cold
+        - 4 (1 to 4)
+        - 9.42 dB, 0.15 dB (9.19 to 9.52 dB)
+        - 8.96 to 9.88 dB
+        - 9.31 dB, 9.17 dB
+        - 21 to 26
+        - 19 to 23 min
+      * - fast_hot
+        - 6 (1 to 6)
+        - 8.62 dB, 0.23 dB (8.25 to 8.98 dB)
+        - 7.92 to 9.32 dB
+        - 8.79 dB, 9.21 dB
+        - 2 to 9
+        - 13 to 16 min
+
+   Each run is one ngspice thread, so its wall time is close to its CPU time, here on a shared
+   8-core machine under full load (the CI run took 5 to 8.5 minutes a sample). Every sample holds the
+   row, and the means moved up by 0.27, 0.09 and 0.19 dB against the CI run, against 0.13 dB
+   from the tap. Over so few samples the difference is within the spread, so only the run of
+   10 samples a corner can tell the centring apart. Slow_cold fits inside the row with 0.12 dB
+   to spare at three sigma. Fast_hot does not: its mean less three sigma is 7.92 dB, because
+   the trip in ratio terms spreads with a sigma of 0.23 dB there against 0.12 and 0.13 dB at tt
+   and slow_cold. The spread at fast_hot is in the detector and comparator, because one sample
+   called 9.42 dB low and another called 9.02 dB high (ratio terms), while the match (sigma
+   0.007 dB) and compression (0.06 to 0.09 dB) hardly move between samples and the converter's
+   cal step moves from -0.09 to -0.18 dB. Its cause is not found. The preamplifier cascodes keep at least 0.42 V at the negative peak at the trip at
+   fast_hot (nominal chip, scratch copy of the cal_ratio deck), so they do not saturate. The
+   plan's offset phase takes out everything after its input switch and is the fix for this
+   term (see Calibration residue).
+
+Calibration at the crossings
+   ``make cal-crossings`` runs the cal bench once on the nominal chip, without mismatch, at the
+   five crossings of ``benches/blocks.toml`` (schematic unit cells, because that configuration
+   names no layout). With the 37.32/13 taps it gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - crossing
+        - calibrated gain
+        - code
+        - trip_db
+        - trip_ratio_db
+        - match_db
+        - gain step when cal falls
+        - compression
+      * - slow_hot
+        - 9.32 dB
+        - 21
+        - 9.37 dB
+        - 9.20 dB
+        - +0.17 dB
+        - -0.08 dB
+        - 0.09 dB
+      * - fast_cold
+        - 8.84 dB
+        - 10
+        - 8.73 dB
+        - 9.20 dB
+        - -0.47 dB
+        - +0.00 dB
+        - 0.21 dB
+
+   The detector's ratio holds at these crossings as at the corners (the search brackets put it
+   at 9.20 dB, against 9.17 dB expected from tt), and the match follows the resistor corner
+   alone: +0.17 dB at slow_hot (res wcs, 85 C) and -0.47 dB at fast_cold (res bcs, -40 C), so
+   temperature moves the termination little. The rest of the crossings (fast_hot_low,
+   passive_slow and passive_fast) had not finished when this note was written.
 
 Crossings
 ---------
