@@ -612,7 +612,12 @@ Tap centring
    slow_cold 0.33 dB above it. The shunt side is now 24 units and a 0.318 unit (37.32/13,
    9.16 dB), which moves the trip 0.133 dB up and puts the two extreme corners' means about
    equally far from 9 dB. Channel A has the same 0.318 unit beside its 37, so that its series
-   resistance stays equal to channel B's Thevenin resistance.
+   resistance stays equal to channel B's Thevenin resistance. With these taps ``make cal_ratio
+   CORNER=tt`` (schematic cells) puts the trip at 9.166 dB in ratio terms and 9.028 dB in S21
+   terms, and ``make detector CORNER=tt`` at 9.219 and 9.222 dB at -20 and -30 dBm in its own
+   gain scale, with 18.9 mV/dB and every decision right. The taps carry no DC current, and the
+   added units change their load on rf_in and rf_out by under 1%, so the ac, headroom and
+   supply rows are not expected to move. Those benches were not rerun.
 
 Detector bench bias
    The bench's reference current now scales as 260/rsh of rppd, as bias_ptat's Delta-Vbe over
