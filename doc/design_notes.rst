@@ -1033,12 +1033,31 @@ Calibration at the crossings
         - -0.47 dB
         - +0.00 dB
         - 0.21 dB
+      * - fast_hot_low
+        - 8.63 dB
+        - 7
+        - 8.76 dB
+        - 9.19 dB
+        - -0.43 dB
+        - -0.13 dB
+        - 0.09 dB
+      * - passive_slow
+        - 9.56 dB
+        - 8
+        - 9.50 dB
+        - 9.31 dB
+        - +0.19 dB
+        - -0.03 dB
+        - 0.22 dB
 
-   The detector's ratio holds at these crossings as at the corners (the search brackets put it
-   at 9.20 dB, against 9.17 dB expected from tt), and the match follows the resistor corner
-   alone: +0.17 dB at slow_hot (res wcs, 85 C) and -0.47 dB at fast_cold (res bcs, -40 C), so
-   temperature moves the termination little. The rest of the crossings (fast_hot_low,
-   passive_slow and passive_fast) had not finished when this note was written.
+   The detector's ratio holds at the crossings as at the corners: every bracket of the search
+   holds 9.17 dB, the trip expected from tt, and their middles lie at 9.19 to 9.31 dB. The match
+   follows the resistor corner alone: +0.17 and +0.19 dB at slow_hot and passive_slow (res wcs,
+   at 85 C and 27 C), -0.47 and -0.43 dB at fast_cold and fast_hot_low (res bcs, at -40 C and
+   85 C). Passive_slow, at 27 C with typical MOS and fast HBT, gives about the match of
+   slow_cold, so the termination's spread is the resistor's and neither the transistors' nor
+   the temperature's.
+   The run at passive_fast had not finished when this note was written.
 
 Crossings
 ---------
