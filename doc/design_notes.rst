@@ -1049,15 +1049,23 @@ Calibration at the crossings
         - +0.19 dB
         - -0.03 dB
         - 0.22 dB
+      * - passive_fast
+        - 8.63 dB
+        - 25
+        - 8.66 dB
+        - 9.14 dB
+        - -0.48 dB
+        - -0.01 dB
+        - 0.03 dB
 
    The detector's ratio holds at the crossings as at the corners: every bracket of the search
-   holds 9.17 dB, the trip expected from tt, and their middles lie at 9.19 to 9.31 dB. The match
-   follows the resistor corner alone: +0.17 and +0.19 dB at slow_hot and passive_slow (res wcs,
-   at 85 C and 27 C), -0.47 and -0.43 dB at fast_cold and fast_hot_low (res bcs, at -40 C and
-   85 C). Passive_slow, at 27 C with typical MOS and fast HBT, gives about the match of
-   slow_cold, so the termination's spread is the resistor's and neither the transistors' nor
-   the temperature's.
-   The run at passive_fast had not finished when this note was written.
+   holds 9.17 dB, the trip expected from tt, and their middles lie at 9.14 to 9.31 dB. The match
+   follows the resistor corner alone: +0.17 dB at slow_hot (res wcs, 85 C), and -0.47 and
+   -0.43 dB at fast_cold and fast_hot_low (res bcs, at -40 C and 85 C). At 27 C, passive_slow
+   (res wcs, HBT bcs) gives +0.19 dB and passive_fast (res bcs, HBT wcs) -0.49 dB, about the
+   match of slow_cold and fast_hot, so the termination's spread is the resistor's and neither
+   the transistors' nor the temperature's. The calibrated gain spans 8.63 to 9.56 dB over the
+   crossings, against 8.36 to 9.40 dB over the corners' nominal chips with the older taps.
 
 Crossings
 ---------
