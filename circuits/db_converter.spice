@@ -17,7 +17,7 @@ XMep en_b en vcc vcc sg13_hv_pmos w=16u l=0.45u ng=8 ad=2.4p as=3p pd=20.8u ps=2
 * input level shift, a quarter of vctrl around 1.5 V
 XR1c vctrl bc gnd rppd w=1u l=155u                ; 40 kohm
 XR2c vtop bc gnd rppd w=1u l=78.5u                ; 20.4 kohm
-XR3c bc sc gnd rppd w=1u l=149u                   ; 38.6 kohm
+XR3c bc sc gnd rppd w=1u l=133.5u                 ; 34.6 kohm, 1.2 VT below the reference side at vctrl 0 V, so that vctrl at 0 V holds the cal state at 85 C
 XR1r vref br gnd rppd w=1u l=155u
 XR2r vtop br gnd rppd w=1u l=78.5u
 XR3r br sr gnd rppd w=1u l=149u
