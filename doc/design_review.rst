@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan,
 a second set of cases was raised later by reading the plan and the specification, and the first
 circuit and the revised plan were reviewed once more. The table
-keeps each finding, its severity, the fix taken in the design, and the run that covers it. The
-status says what the run showed at the time of writing. Every run named here is an ngspice
+keeps each finding, its severity, the fix taken in the design, and the run that covers it. Every
+status says what the latest run shows, and a later row that closes a case is named in the
+earlier one. Every run named here is an ngspice
 simulation on transistors. Since the second circuit the whole-chip rows simulate the extracted
 unit cells and the schematics of every other block; earlier runs were on the schematic alone.
 
@@ -27,71 +28,60 @@ Findings of the first review
      - high
      - Preamplifiers of about 18 dB, rectifiers of 8 separate unit instances a side reading both
        half-cycles, a large-area MOS comparator pair, random terms added in quadrature.
-     - The detector block bench (``benches/detector.sp``, run from a private configuration) gave
-       trip points of 9.05, 9.03 and 9.08 dB at -20 dBm and 9.06, 9.02 and 9.08 dB at -30 dBm at
-       tt, slow_cold and fast_hot. Open: the rectifier moves only about 14 mV/dB, not 27, and five
-       mismatch samples at tt spread the trip point by 0.21 dB (one standard deviation), mostly
-       from the area draw of the preamplifiers' input and Miller-cancelling devices. The offset
-       phase of the plan's fallback is not built. The cal bench prints each sample's trip point
-       at the pilot: 8.60 to 9.09 dB at tt (10 samples, sigma 0.17 dB), 8.93 to 9.27 dB at
-       slow_cold and 8.48 to 8.68 dB at fast_hot where the search brackets it. Still open.
+     - The cal bench prints each sample's trip point, in S21 terms and in the detector's own
+       ratio. The cal_ratio bench on the nominal chip puts the ratio's trip at 9.040, 9.065 and
+       9.036 dB at tt, slow_cold and fast_hot, so the ratio holds within 0.03 dB (see RV-14).
+       Open on the slope: 14.3 to 18.9 mV/dB, not 27, and the offset phase is not built
+       (pending, detector_slope_mismatch and calibration_centring).
    * - DR-2
      - At 9 dB the pilot swings cell 2 by most of its bias, so calibration sets the large-signal
        gain and small-signal gain lands 0.3 to 0.75 dB high.
      - high
      - Cell 2 at 10 mA, trim moves no RF current, rectifiers read both half-cycles.
-     - compress bench at slow_cold. Not built yet, listed in the pending list. The wake bench
-       measures the gain at the pilot's level, so its figure includes this compression. The cal
-       bench reads both: the small-signal gain after calibration is 0.05 to 0.14 dB above the
-       pilot gain at tt, 0.05 to 0.55 dB at slow_cold and 0.04 to 0.08 dB at fast_hot.
+     - The compress bench is not built (pending, ip1db_compress_bench). The cal bench reads
+       the gain at the pilot and the small-signal gain: on the nominal chip the chain compresses
+       0.17 dB at slow_cold and 0.08 dB at fast_hot at the calibrated code, which the residue
+       table of the design notes carries. Open until the compress bench runs.
    * - DR-3
      - After power-down the bias nodes must slew about 1.95 V while Cin charges through Rterm, and
        the gain is 2 to 5 dB low at 50 ns.
      - high
      - Low-impedance PMOS drivers inside the replica loops, wake budgeted as residual error.
-     - wake bench: t_rewake. The first attempt settled in 56 ns at tt, limited by the slew of the
-       replica loop's Miller capacitor. The second attempt gives 49.4 ns at tt, 41.4 ns at
-       fast_hot and 79.4 ns at slow_cold, so the case is still open at slow_cold. The printout of
-       vb1, vb2 and the stage-2 base error at 50 ns with held codes 0 and 31 is not built yet.
+     - Wake bench (t_rewake), closed at every corner by RV-7: 27.4, 42.4 and 20.4 ns at tt, slow_cold and fast_hot. The printout of the
+       error of vb1, vb2 and the stage-2 base at 50 ns with held codes 0 and 31 is not built
+       (pending, wake_bias_error_printout).
    * - DR-4
      - Pulling vsteer to gnd in power-down draws 7.6 to 11 mA against the 10 uA limit.
      - high
      - vsteer is not pulled down. With the converter off it rises to vcc through its resistors.
-     - supply bench (idd_off at 85 C at every corner): 1.65, 1.48 and 1.97 uA at tt, slow_cold and
-       fast_hot in the CI run (4.0, 2.3 and 7.9 uA in an earlier run of the same deck), with the
-       logic as d_cosim (see case 1 of the second review). A
-       first supply run found 41 uA drawn from vcc through the converter's input divider into
-       vctrl; a PMOS switch now opens that path. In a 130 ns wake run at tt, vsteer settled within
-       about 30 ns of en, before vb1.
+     - Supply bench (idd_off at 85 C at every corner): 1.71, 1.53 and 2.05 uA at tt, slow_cold and fast_hot, with the logic as d_cosim
+       (the logic on transistors is case 1, still open). A first supply run found 41 uA drawn
+       through the converter's input divider into vctrl, and a PMOS switch now opens that path.
+       Closed for the analog blocks.
    * - DR-5
      - A beta-helper replica puts replica Q2's collector at two Vbe, 1.76 to 1.96 V.
      - high
      - The replicas copy Q1, Q2 and Q3, with replica Q3's base on its own copy of the vsteer
        common-mode drop.
-     - Vce of every npn13G2 from the operating point at every corner, codes 0 and 31, cal high and
-       low. Open: the sweep is not built yet, see the pending list.
+     - Headroom bench (codes 0, 16 and 31, vctrl 0, 1 and 2 V, cal high and low, power-down),
+       rows headroom_max and headroom_min: highest 1.347, 1.349 and 1.424 V, lowest conducting 0.610, 0.586 and 0.514 V at tt, slow_cold and fast_hot. Closed.
    * - DR-6
      - With Vd driven to 8 VT, the shared emitter follows vsteer_p and Q2's Vce reaches 1.79 V at
        fast_hot.
      - medium
      - One shared PTAT common-mode resistor, Vd held below about 3 VT over control and trim, cal
        holds the converter at its saturated-input plateau and no further.
-     - The converter's block bench sweeps vctrl 0 to 2 V at codes 0, 16 and 31: Vd stays between
-       -2.73 VT and +0.99 VT at tt. The Vce sweep over vctrl at three corners is not built yet.
+     - The headroom bench covers vctrl 0, 1 and 2 V with cal high and low at the three corners
+       (as DR-5), and the highest Vce stays under 1.5 V. The bound of 3 VT on Vd was withdrawn
+       (RV-1). The lowest Vcb of Q1 and Q2 is not printed. Closed on Vce.
    * - DR-7
      - A tail-current trim gives +1.9/-4.1 dB, a first step of 0.38 dB, and 8.0 dB of best gain at
        slow_cold.
      - medium
      - The DAC trims the steering pair's base offset, 0.036 VT per LSB, so RF currents stay
        constant.
-     - ac bench prints the 4 GHz gain at each code it sweeps and the largest one-LSB step. A whole
-       run of the wider sweep gave 6.73, 6.88, 9.03, 10.88 and 11.00 dB at codes 0, 1, 16, 30 and
-       31 at tt, that is +2.0 dB and -2.3 dB about code 16 with a largest step of 0.15 dB. The
-       range is narrower than planned because the steering units' ohmic emitter resistance
-       compresses the trim as it does the control (see the design notes). The cal bench prints
-       each sample's gain at code 16 before calibration: 8.34 to 10.12 dB at tt, 5.58 to 8.20 dB
-       at slow_cold and 9.51 to 11.76 dB at fast_hot, so the search ends at code 31 in six
-       slow_cold samples and at code 0 in seven fast_hot samples. The trim range is open.
+     - Cal bench: each sample's gain at code 16 before calibration and its final code. The
+       wider trim of RV-2 holds every sample inside the code range: codes 11 to 16 at tt, 22 to 30 at slow_cold and 4 to 8 at fast_hot. Closed by RV-2.
    * - DR-8
      - A fall of en in the 37 ns before the last comparator edge lets bit 0 be decided on a dead
        detector and marked valid.
@@ -106,17 +96,17 @@ Findings of the first review
      - medium
      - A translinear stage with a PTAT tail makes Vd proportional to absolute temperature, the
        trim current is PTAT, and cal holds the converter input at the plateau.
-     - ac bench at the three corners (range at 8 GHz). The gap between vctrl at 0 V and the cal
-       state is not printed yet.
+     - ac bench range at 8 GHz at the three corners (as RV-1). The gain step when cal falls,
+       which is the gap between the cal state and vctrl at 0 V, is -0.016, +0.006 and -0.138 dB
+       at tt, slow_cold and fast_hot (cal bench, nominal chip, extracted cells). The 0.14 dB at
+       85 C is a term of the residue (RV-14), open with calibration_centring.
    * - DR-10
      - The bench times summed to 121 CPU minutes, and a calibration sample simulated as 0.5 us of
        the whole netlist takes 3.5 to 5 minutes.
      - medium
      - Short benches for planted faults, CPU times recorded from a whole run.
-     - README records the run time of each bench from a whole CI run: 40 minutes of wall time on
-       8 cores with both planted faults. The wake bench takes 11 to 13 minutes a corner, and the
-       cal bench 6 to 8 CPU minutes a sample, not 1, so its 30 samples are 205 of the run's 276
-       CPU minutes. Open: on a 2-core machine the run would pass CI's time limit.
+     - README records the CPU of each bench from the whole CI run of the final commit. See
+       RV-13 and DR-16 for the status.
 
 Cases of the second review
 --------------------------
@@ -152,9 +142,8 @@ Cases of the second review
      - high
      - Q3 and Q4 are separate unit instances, four a side in cell 1 and ten a side in cell 2, so
        the draw averages to 0.07 VT and 0.045 VT.
-     - cal bench under mismatch (10 samples a corner): the code spreads from 7 to 21 at tt and
-       the gain at code 16 before calibration has a sigma of 0.53 dB at tt and 0.83 dB at
-       slow_cold, so the trim range does not cover corners and mismatch together. Open.
+     - Cal bench under mismatch (10 samples a corner): every sample ends inside the trim range
+       (as DR-7). Closed by RV-2.
    * - 3
      - A short low pulse on en cuts the analog bias but is not seen by the two-flop synchroniser,
        so a search decides bits on a dead detector and marks the code valid.
@@ -188,7 +177,7 @@ README's results table names, unless a run is named in the row.
        3.2 to 3.5 VT (720 uA tail, 1 um mirror fingers at every corner), the output pair four
        units a side, Q4 returned through a decoupled resistor.
      - Converter bench (``make converter``) at three corners and the five crossings (half-swing
-       3.08 to 3.61 VT); ac bench range at 8 GHz in the CI run of 4d60908 on the extracted cells:
+       3.08 to 3.61 VT); ac bench range at 8 GHz in the CI run of 6930f63 on the extracted cells:
        36.7, 29.5 and 41.6 dB at tt, slow_cold and fast_hot. Closed.
    * - RV-2
      - The corners alone used the whole trim range.
@@ -196,20 +185,21 @@ README's results table names, unless a run is named in the row.
      - Q2 of both cells split into separate units (gain sigma 0.52 to 0.15 to 0.22 dB), LSB of
        19 uA (+3.1 to +3.5 and -3.8 to -4.4 dB about code 16), and the written budget in the
        design notes.
-     - Trim range budget in the design notes; cal bench in the CI run of 4d60908 (extracted
-       cells): 8.69 to 9.06 dB at tt (codes 9 to 16), 9.07 to 9.69 dB at slow_cold (codes 19 to
-       28), 8.20 to 8.86 dB at fast_hot (codes 2 to 8). Closed, with 0.2 dB left at fast_hot.
+     - Trim range budget in the design notes; cal bench in the CI run of 6930f63 (extracted
+       cells): codes 11 to 16 at tt, 22 to 30 at slow_cold and 4 to 8 at fast_hot, every sample
+       inside the trim range. Closed on the range; the calibrated gain is RV-14.
    * - RV-3
      - npn13G2 above 1.5 V at fast_hot in every gain state, and Q3 of cell 1 at 0.39 V at code
        31 there.
      - high
      - Q4 returns through 110 ohm and 44 ohm decoupled by 1 pF and 2.4 pF, the common-mode drop
        is PTAT, the replicas copy the collector networks at the cells' density.
-     - Headroom bench (rows headroom_max and headroom_min) in the CI run of 4d60908: highest
+     - Headroom bench (rows headroom_max and headroom_min) in the CI run of 6930f63: highest
        1.347, 1.349 and 1.424 V, lowest conducting 0.610, 0.586 and 0.514 V at tt, slow_cold and
        fast_hot, after cell 1's replica current was set by an rsil resistor (cell 1 at 4.84 mA
-       at fast_hot, not 5.64 mA). Closed at the three corners; at three of the five crossings the
-       bench finds no operating point (pending).
+       at fast_hot, not 5.64 mA). Closed at the three corners; at the crossing slow_hot the bench
+       finds no operating point, and at fast_hot_low it reads 0.400 V in the detector's sink
+       units (pending).
    * - RV-4
      - Calibrated gain 0.4 to 0.8 dB low, trip near 8.7 dB at tt.
      - high
@@ -218,13 +208,15 @@ README's results table names, unless a run is named in the row.
        follower before the rectifiers, a hold per half-cycle.
      - Detector bench (``make detector``): with the inputs biased from gnd, 18.9, 14.5 and
        20.0 mV/dB at tt, slow_cold and fast_hot and at most 4.63 mA at every crossing; residue
-       recomputed in the design notes. Cal bench in CI: 8.69 to 9.06 dB at tt (mean 8.90). The
-       slope stays below 27 mV/dB and the offset phase is not built (pending).
+       recomputed in the design notes. Cal bench in the CI run of 6930f63: mean 8.97 dB at tt.
+       The slope stays below 27 mV/dB and the offset phase is not built (pending). The corners
+       are RV-14.
    * - RV-5
      - cal_gain had no bench.
      - high
      - The cal bench of the plan, 10 samples a corner, in CI.
-     - cal_gain in the CI run of 4d60908: every one of 30 samples met, as RV-2. Closed.
+     - cal_gain runs in every CI run. In the CI run of 6930f63, 29 of 30 samples met and
+       fast_hot sample 6 gave 7.97 dB (see RV-14). The bench is closed.
    * - RV-6
      - ac had no figure at slow_cold and fast_hot, loop none at tt and fast_hot, and the sweep
        covered vctrl 0 and 2 V only.
@@ -232,17 +224,16 @@ README's results table names, unless a run is named in the row.
      - ac: one wake transient a code, 27 states of vctrl 0 to 2 V in 0.25 V steps at codes 0, 16
        and 31, each with its own operating point from six option sets. loop: selft = 0 on the
        bench's diode loads.
-     - ac in the CI run of 4d60908 on the extracted cells, L1 at 1.5 nH: flatness 0.13, 1.12
-       and 1.11 dB, input return loss 11.0, 11.9 and 9.86 dB over all 27 states. loop: 78.4,
-       81.2 and 77.3 deg, cell_bias 61.3, 63.7 and 57.6 deg (the tt operating point needed a
-       1 Gohm shunt after the CI run, run loop_all). supply: 1.67, 1.49 and 2.00 uA disabled at
-       85 C, after a 1 Mohm offset on det_a resolved the comparator in the bench. Closed.
+     - ac in the CI run of 6930f63 on the extracted cells: flatness 0.12, 1.12 and 1.10 dB,
+       input return loss 11.0, 11.9 and 9.83 dB over all 27 states. loop: 78.3, 81.2 and
+       77.2 deg, cell_bias 61.3, 63.7 and 57.6 deg (the deck keeps its gmin and 1 Gohm shunt,
+       see RV-11). supply: 1.71, 1.53 and 2.05 uA disabled at 85 C. Closed.
    * - RV-7
      - t_rewake 79.4 ns at slow_cold.
      - medium
      - Faster replica loops (output PMOS doubled, degeneration halved, loop 2's Miller matched to
        loop 1's), and trim DAC sinks of 1 um so that its reference node settles in about 15 ns.
-     - Wake bench in the CI run of 4d60908: 27.4, 42.4 and 20.4 ns at tt, slow_cold and
+     - Wake bench in the CI run of 6930f63: 27.4, 42.4 and 20.4 ns at tt, slow_cold and
        fast_hot, after the replica loops' degeneration went to 390 ohm (attempt 5). Closed.
    * - RV-8
      - Self-heating not simulated.
@@ -308,3 +299,121 @@ Review of the revised plan
      - medium
      - Not taken in this work, as DR-14.
      - Pending (logic_supply_current).
+
+Review of the second circuit
+----------------------------
+
+The second circuit (extracted unit cells) was read as netlists and results, and its whole CI run
+was repeated on a clean clone on another 8-core machine. The figures below come from the whole CI
+run that README's results table names, unless a run is named in the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and status
+   * - RV-11
+     - Operating points failed before a later method converged: the ac bench took 40 min 47 s
+       at fast_hot, and the headroom bench gave no figure at three crossings.
+     - high
+     - Switches to the level that each node already sits at, on the floating nodes of the
+       detector, comparator, PTAT core and converter (table in the design notes). The settle
+       hand-over leaves free the nodes that held Newton at its nodeset (MIM series nodes,
+       thermal and substrate nodes, the emitter of a cut-off HBT). Plain Newton with no gmin
+       aid or shunt is the first method, and the earlier six stay as reported fallbacks.
+     - ac and headroom benches print the count of later methods: 0 of 27 ac states at every corner, and 0, 0 and 1 of 19 headroom states (power-down at fast_hot needs the third method) at tt, slow_cold and fast_hot, in 127 to 166 s and 202 to 241 s of ngspice CPU a corner, against 9 min 41 s and 40 min 47 s for the ac bench before. Open: the headroom
+       bench has no figure at slow_hot, fast_hot_low reads 0.400 V in the detector's sink units,
+       the loop bench keeps its gmin and shunt and finds no operating point at fast_cold, and
+       the ac bench gives 1.67 dB of flatness at fast_cold (pending rows of the crossings and
+       the loop).
+   * - RV-12
+     - The search waited 6 cycles and gave each bit 2, so done came 0.57 us after en.
+     - medium
+     - The MSB is set with cal, the MSB waits 4 cycles and each later bit 2, from the cal_settle
+       bench (slow_cold is the worst corner: 69 ns after cal, 18 to 32 ns after each later step).
+     - Wake bench t_cal: 0.466, 0.466 and 0.236 us at tt, slow_cold and fast_hot; done 0.461 us after en at every corner (18 to 19 cycles).
+       Icarus bench with en pulses of 18 and 2 ns at every bit, reset test and flow rows met.
+       Open against the plan's 16 to 18 cycles (pending, calibration_length).
+   * - RV-13
+     - The whole CI run took 67 minutes at 4d60908 and 143 minutes on a slower machine.
+     - high
+     - Operating points at the first try (RV-11), the shorter search (RV-12), the cal deck ends
+       20 ns after the pilot steps down (540 ns against 700 ns) and the wake deck at 750 ns
+       against 900 ns.
+     - Whole CI run of the final commit: 66 minutes 25 seconds on 8 cores against 67 minutes before and an aim of 30 minutes; a cal sample took 8 to 13 minutes and a wake corner 19 to 24 minutes with eight runs sharing the machine. Open. A cal sample is about 27,650 time points,
+       3.7 Newton iterations a point, three quarters of the CPU in the device models.
+   * - RV-14
+     - The calibrated gain's mean moved with the corner (8.90, 9.33 and 8.43 dB), and its mean
+       less three sigma at fast_hot was 7.84 dB.
+     - high
+     - The detector's ratio was found to hold within 0.03 dB over the corners (cal_ratio bench);
+       the shift is the input match of the rppd termination, which no on-chip ratio senses.
+       The taps moved 0.13 dB up (37.32/13) so that both temperature ends sit about equally far
+       from 9 dB.
+     - Cal bench, 10 samples a corner: means 8.97, 9.36 and 8.53 dB (sigma 0.085, 0.099 and 0.232 dB) at tt, slow_cold and fast_hot; trip_ratio_db means 9.12, 9.14 and 9.14 dB, within 0.03 dB of tt; fast_hot sample 6 ended at 7.97 dB, below the row, and the converter fix after that run is recorded in the design notes. Cal bench on the nominal chip at the five
+       crossings (``make cal-crossings``): match -0.49 to +0.19 dB, following the resistor
+       corner alone. Open at fast_hot until the offset phase is built (pending,
+       calibration_centring).
+   * - RV-15
+     - The first table gave the first circuit's status for rows that later rows close.
+     - low
+     - Every status now says what the latest run shows.
+     - This table against the CI run of the final commit.
+   * - RV-16
+     - README's tt loop figures came from a separate run.
+     - low
+     - README's figures come from one whole CI run.
+     - README against that run's report.
+
+Review of the third plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 6 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and status
+   * - DR-16
+     - The CPU budget did not close at the measured cost of a time point.
+     - high
+     - Budgets of 4.5 minutes a cal sample and 9 minutes a wake corner. Reading the small-signal
+       gain by an ac analysis in the cal run was not taken, because the logic in d_cosim starts
+       afresh at every reset, so the operating point holds no calibrated code. The deck instead
+       ends 20 ns after the pilot steps down, which moved tt sample 1 by 0.0004 dB.
+     - Whole CI run of the final commit, each bench's CPU in README: 8 to 13 minutes a cal sample and 19 to 24 minutes a wake corner with eight runs sharing the machine, over both budgets. Open.
+   * - DR-17
+     - About 16 cycles cannot be reached under the plan's wait rule.
+     - medium
+     - MSB set with cal, each later bit timed to its own measured settling.
+     - cal_settle bench at slow_cold and fast_hot, wake bench t_cal: 18 to 19 cycles (as RV-12),
+       open.
+   * - DR-18
+     - A low pulse on en shorter than a clock period must abort the search.
+     - medium
+     - The synchroniser is cleared asynchronously by every low en.
+     - Icarus bench: pulses of 18 and 2 ns at eight points of a wake (each bit, before cal,
+       the valid window, after done), on the latch edge and across the decision edge: logic
+       row met. Closed.
+   * - DR-19
+     - A DC path added to a floating node can carry current in power-down.
+     - medium
+     - Every added path is a switch to the level that its node already sits at in that state.
+       The shared emitter of Q3 and Q4 is left without one, because its path would go inside
+       the drawn cells.
+     - Supply bench at 85 C: 1.71, 1.53 and 2.05 uA at tt, slow_cold and fast_hot (2.00 uA at fast_hot before the paths), with the logic as
+       d_cosim. The logic on transistors stays open (case 1).
+   * - DR-20
+     - The residue at 85 C passed 0.9 dB, and the ratio's corner shift had no line.
+     - medium
+     - Residue recomputed at both temperature ends with the ratio's shift as its own line (design
+       notes): 9.47 dB and 8.57 dB systematic at slow_cold and fast_hot, 3 sigma of 0.46 and
+       0.70 dB.
+     - Cal bench mean and three sigma (as RV-14). The offset phase is not built, open.
