@@ -1245,20 +1245,30 @@ Calibration at the crossings
    crossings, against 8.36 to 9.40 dB over the corners' nominal chips with the older taps.
 
 Low sample at fast_hot (cal_gain, attempt 5)
-   The whole CI run of 6930f63 (extracted cells, 10 samples a corner, the taps above, the
-   shorter search and the operating-point paths) gave means of 8.97, 9.36 and 8.53 dB (sigma
-   0.085, 0.099 and 0.232 dB) at tt, slow_cold and fast_hot, and trip_ratio_db means of 9.12,
-   9.14 and 9.14 dB. The paths changed the instance list, so every sample drew a new mismatch
-   set. Fast_hot sample 6 ended at code 6 with 7.97 dB, under the row. Its search called code 7
-   (8.33 dB at the pilot in the cal state) high, so its trip lay 0.55 dB below the other
-   samples' (trip_ratio_db 8.60 dB), and its gain then fell 0.16 dB when cal fell (pilot gain
-   8.04 dB in the cal state at code 6, 7.88 dB after done). The second part is the converter's
-   gap between the cal state and vctrl at 0 V at 85 C: the converter bench gave 0.042 VT at
-   fast_hot, and the plateau still drooped 0.25 VT from vctrl 0 V to 0.3 V. The control side's
-   bottom divider resistor XR3c is now 34.6 kohm against 38.6 kohm on the reference side, which
-   moves the control side 1.2 VT down at vctrl 0 V. The converter bench then gives a gap of 0.014, 0.001 and -0.001 VT at fast_hot, tt and slow_cold (code 16) and a half-swing of 3.42, 3.35 and 3.20 VT, and
-   the ac bench on the extracted cells gives a range of 35.7, 29.4 and 39.0 dB at tt, slow_cold and fast_hot (36.7, 29.5 and 41.6 dB before) with flatness and input
-   return loss unchanged (signoff sim signoff/almgain.toml ac at each corner). The cal bench at fast_hot, samples 1 to 6 (``signoff sim signoff/almgain.toml cal --corner fast_hot --samples 6``), gave the same codes and trips as the CI run and calibrated gains 0.08 to 0.15 dB higher: 8.69, 8.63, 8.92, 8.70, 8.87 and 8.09 dB, so sample 6 meets the row with 0.09 dB to spare. Samples 7 to 10 and the other corners were not rerun. With the fast_hot mean raised by about 0.1 dB and its sigma of 0.23 dB, the mean less three sigma is still about 7.9 dB, so the centring stays open until the offset phase is built.
+   The whole CI run of 6930f63 (extracted cells, 10 samples a corner, the taps above, the shorter
+   search and the operating-point paths) gave means of 8.97, 9.36 and 8.53 dB (sigma 0.085, 0.099
+   and 0.232 dB) at tt, slow_cold and fast_hot, and trip_ratio_db means of 9.12, 9.14 and 9.14 dB.
+   The paths changed the instance list, so every sample drew a new mismatch set. Fast_hot sample 6
+   ended at code 6 with 7.97 dB, under the row. Its search called code 7 (8.33 dB at the pilot in
+   the cal state) high, so its trip lay 0.55 dB below the other samples' (trip_ratio_db 8.60 dB),
+   and its gain then fell 0.16 dB when cal fell (pilot gain 8.04 dB in the cal state at code 6,
+   7.88 dB after done). The second part is the converter's gap between the cal state and vctrl at 0
+   V at 85 C: the converter bench gave 0.042 VT at fast_hot, and the plateau still drooped 0.25 VT
+   from vctrl 0 V to 0.3 V. The control side's bottom divider resistor XR3c is now 34.6 kohm
+   against 38.6 kohm on the reference side, which moves the control side 1.2 VT down at vctrl 0 V.
+   The converter bench then gives a gap of 0.014, 0.001 and -0.001 VT at fast_hot, tt and slow_cold
+   (code 16) and a half-swing of 3.42, 3.35 and 3.20 VT, and the ac bench on the extracted cells
+   gives a range of 35.7, 29.4 and 39.0 dB at tt, slow_cold and fast_hot (36.7, 29.5 and 41.6 dB
+   before) with flatness and input return loss unchanged (``signoff sim signoff/almgain.toml ac``
+   at each corner). The headroom bench gives the same figures as before at tt and fast_hot (1.345
+   and 0.610 V, 1.424 and 0.514 V), and the wake bench at fast_hot gives 8.65 dB (8.55 dB before),
+   t_cal 0.465 us (0.236 us before, still inside the row) and t_rewake 20.4 ns. The cal bench at
+   fast_hot, samples 1 to 6 (``signoff sim signoff/almgain.toml cal --corner fast_hot --samples
+   6``), gave the same codes and trips as the CI run and calibrated gains 0.08 to 0.15 dB higher:
+   8.69, 8.63, 8.92, 8.70, 8.87 and 8.09 dB, so sample 6 meets the row with 0.09 dB to spare.
+   Samples 7 to 10 and the other corners were not rerun. With the fast_hot mean raised by about 0.1
+   dB and its sigma of 0.23 dB, the mean less three sigma is still about 7.9 dB, so the centring
+   stays open until the offset phase is built.
 
 Crossings
 ---------

@@ -60,7 +60,7 @@ cells' own rows simulate their extracted layouts. Rows that are not met stand in
 lay 0.55 dB below the other samples' (trip_ratio_db 8.60 dB against 9.07 to 9.41 dB) and the
 converter's vctrl at 0 V sat 0.042 VT short of the cal state at 85 C, which took a further
 0.14 dB off every fast_hot sample when cal fell. The commit after that run moves the converter's
-control-side divider 1.2 VT down (a 34.6 kohm XR3c against 38.6 kohm, which cuts that gap to 0.014 VT; the cal bench then gave 8.09 dB for fast_hot sample 6 with the same code, and samples 1 to 5 rose by 0.08 to 0.15 dB, run `signoff sim signoff/almgain.toml cal --corner fast_hot --samples 6`). No whole run was repeated on the final commit.
+control-side divider 1.2 VT down (a 34.6 kohm XR3c against 38.6 kohm, which cuts that gap to 0.014 VT; the cal bench then gave 8.09 dB for fast_hot sample 6 with the same code, and samples 1 to 5 rose by 0.08 to 0.15 dB, run `signoff sim signoff/almgain.toml cal --corner fast_hot --samples 6`). On that commit the wake bench at fast_hot gives 8.65 dB, t_cal 0.465 us and t_rewake 20.4 ns, and the headroom bench the same figures as above at tt and fast_hot. No whole run was repeated on the final commit.
 (2) The range is that of 6930f63; the divider change takes about 0.09 VT off the converter's
 half-swing (converter bench, fast_hot), and the ac bench on that commit gives 35.7, 29.4 and 39.0 dB at tt, slow_cold and fast_hot with flatness and input return loss unchanged (run `signoff sim signoff/almgain.toml ac` at each corner).
 
