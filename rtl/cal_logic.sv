@@ -29,10 +29,13 @@ module cal_logic (
   localparam logic [2:0] CYCLES_BIT1 = 3'd2;
   localparam logic [2:0] CYCLES_BIT0 = 3'd2;
 
-  localparam logic [1:0] IDLE = 2'd0;
-  localparam logic [1:0] SEARCH = 2'd1;
-  localparam logic [1:0] CHECK = 2'd2;
-  localparam logic [1:0] READY = 2'd3;
+  // States, coded so that each step that en_sync starts changes one bit
+  // (IDLE to SEARCH, IDLE to READY), and so that cal is state[0] and done
+  // is READY alone, each decoded without a glitch
+  localparam logic [1:0] IDLE = 2'b00;
+  localparam logic [1:0] SEARCH = 2'b01;
+  localparam logic [1:0] CHECK = 2'b11;
+  localparam logic [1:0] READY = 2'b10;
 
   logic       sync_clear_n;
   logic       en_meta;
@@ -41,14 +44,13 @@ module cal_logic (
   logic       awake;
   logic       clock_run;
   logic       gated_clk;
-  logic [1:0] state;
+  (* fsm_encoding = "none" *) logic [1:0] state;
   logic [2:0] count;
   logic [2:0] count_last;
   logic [4:0] mask;
+  logic [4:0] trial;
   logic [4:0] stored;
   logic       valid;
-  logic       cal_reg;
-  logic       done_reg;
 
   // Synchronise en
   // Every low en clears both stages at once, so a pulse shorter than a
@@ -86,40 +88,43 @@ module cal_logic (
   end
 
   // Sequence the search
-  // en_sync falls asynchronously, so it is sampled by en_seen alone and every
-  // state register sees one resolved value a cycle later.
+  // en_sync rises on a clock edge, two flops after en, so IDLE starts a wake
+  // on it at once, one cycle before en_seen. It falls asynchronously, so
+  // outside IDLE it is read through en_seen alone, and every register there
+  // sees one resolved value a cycle later. A start that meets that fall may
+  // leave the IDLE registers split between old and new values, or a flop
+  // metastable for up to a cycle (25 ns) before anything reads it. The split
+  // reaches no pin: state moves by one bit, so it is IDLE or the new state;
+  // in IDLE the pins show the stored code and cal and done are low; and cal
+  // and done also need en_seen, which is low until the abort a cycle later
+  // has put state back to IDLE. Every start sets trial, count and mask anew.
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
-      en_seen  <= 1'b0;
-      state    <= IDLE;
-      count    <= 3'd0;
-      mask     <= 5'd0;
-      code     <= CODE_RESET;
-      stored   <= CODE_RESET;
-      valid    <= 1'b0;
-      cal_reg  <= 1'b0;
-      done_reg <= 1'b0;
+      en_seen <= 1'b0;
+      state   <= IDLE;
+      count   <= 3'd0;
+      mask    <= 5'd0;
+      trial   <= CODE_RESET;
+      stored  <= CODE_RESET;
+      valid   <= 1'b0;
     end else begin
       en_seen <= en_sync;
 
       if (state != IDLE && !en_seen) begin
-        state    <= IDLE;
-        code     <= stored;
-        cal_reg  <= 1'b0;
-        done_reg <= 1'b0;
+        state <= IDLE;
+        trial <= stored;
       end else begin
         case (state)
           IDLE: begin
-            if (en_seen) begin
+            if (en_sync) begin
               if (hold && valid) begin
-                state    <= READY;
-                done_reg <= 1'b1;
+                state <= READY;
+                trial <= stored;
               end else begin
-                state   <= SEARCH;
-                count   <= 3'd0;
-                mask    <= 5'b10000;
-                code    <= 5'b10000;
-                cal_reg <= 1'b1;
+                state <= SEARCH;
+                count <= 3'd0;
+                mask  <= 5'b10000;
+                trial <= 5'b10000;
               end
             end
           end
@@ -128,8 +133,8 @@ module cal_logic (
           SEARCH: begin
             count <= count + 3'd1;
             if (count == count_last) begin
-              if (cmp) code <= (code & ~mask) | (mask >> 1);
-              else code <= code | (mask >> 1);
+              if (cmp) trial <= (trial & ~mask) | (mask >> 1);
+              else trial <= trial | (mask >> 1);
               mask  <= mask >> 1;
               count <= 3'd0;
               if (mask[0]) state <= CHECK;
@@ -140,11 +145,9 @@ module cal_logic (
           CHECK: begin
             count <= count + 3'd1;
             if (count == CHECK_LAST) begin
-              state    <= READY;
-              stored   <= code;
-              valid    <= 1'b1;
-              cal_reg  <= 1'b0;
-              done_reg <= 1'b1;
+              state  <= READY;
+              stored <= trial;
+              valid  <= 1'b1;
             end
           end
 
@@ -155,11 +158,14 @@ module cal_logic (
   end
 
   // Drop cal and done as soon as en falls
-  // en_seen keeps the outputs low until the abort has cleared cal_reg and
-  // done_reg, so a short en pulse leaves no glitch when en_sync rises again.
+  // en_seen keeps the outputs low until the abort has put state back to
+  // IDLE, so a short en pulse leaves no glitch when en_sync rises again.
+  // The code pins show the trial code from the start of a wake and the
+  // stored one in IDLE; trial equals stored in READY.
   assign awake = en_sync & en_seen;
-  assign cal   = cal_reg & awake;
-  assign done  = done_reg & awake;
+  assign cal   = state[0] & awake;
+  assign done  = (state == READY) & awake;
+  assign code  = (state == IDLE) ? stored : trial;
 
 endmodule
 

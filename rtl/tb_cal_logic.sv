@@ -14,12 +14,12 @@ module tb_cal_logic;
   localparam real SETTLE_1 = 18.0;
 
   // Cycles of the search as the logic runs it
-  localparam integer SEARCH_CYCLES = 18;  // first edge after en to done
-  localparam real WAKE_MIN = 75.0;  // en to cal, or to done with a held code
-  localparam real WAKE_MAX = 100.0;
+  localparam integer SEARCH_CYCLES = 17;  // first edge after en to done
+  localparam real WAKE_MIN = 50.0;  // en to cal, or to done with a held code
+  localparam real WAKE_MAX = 75.0;
   localparam real SEARCH_MIN = SEARCH_CYCLES * PERIOD;  // en to done with a search
   localparam real SEARCH_MAX = SEARCH_MIN + PERIOD;
-  localparam real CAL_LENGTH = SEARCH_MIN - 3 * PERIOD;
+  localparam real CAL_LENGTH = SEARCH_MIN - 2 * PERIOD;
   localparam logic [4:0] CODE_RESET = 5'd16;
 
   logic       clk = 1'b0;
