@@ -1,5 +1,5 @@
 almgain start-up calibration under mismatch, then the small-signal gain
-* en rises at 20 ns and the search runs on the -20 dBm pilot until done at 480 ns. At 520 ns
+* en rises at 12 ns and the search runs on the -20 dBm pilot until done at 440 ns. At 470 ns
 * the pilot steps down by 20 dB and the gain is read from the envelope.
 
 * supplies, ramped from zero
@@ -9,11 +9,11 @@ VCC vcc 0 pwl(0 0 5n {vdd})
 VDD vddd 0 pwl(0 0 5n {vddd})
 
 * logic pins, 50 ohm sources with 100 ps edges
-Vclk clk_src 0 pulse(0 {vddd} 5n 100p 100p 12.4n 25n)
+Vclk clk_src 0 pulse(0 {vddd} 15n 100p 100p 12.4n 25n)
 Rclk clk_src clk 50
 Vrst rst_src 0 pwl(0 0 10n 0 10.1n {vddd})
 Rrst rst_src rst_n 50
-Ven en_src 0 pwl(0 0 20n 0 20.1n {vddd})
+Ven en_src 0 pwl(0 0 12n 0 12.1n {vddd})
 Ren en_src en 50
 Vhold hold_src 0 0
 Rhold hold_src hold 50
@@ -22,10 +22,10 @@ Rhold hold_src hold 50
 Vctl vctl_src 0 0
 Rctl vctl_src vctrl 1k
 
-* pilot at -20 dBm from 50 ohm, -40 dBm from 520 ns
+* pilot at -20 dBm from 50 ohm, -40 dBm from 470 ns
 * The second tone starts on a whole period of the first, so the two stay in phase.
 Vs src mid sin(0 63.2456m 4g)
-Vstep mid 0 sin(0 -56.921m 4g 520n)
+Vstep mid 0 sin(0 -56.921m 4g 470n)
 Rs src rf_in 50
 Rload rf_out 0 50
 
@@ -50,7 +50,7 @@ XC0 code0 0 cparasitic c=10f
 .control
 set num_threads=1
 save rf_out en done code4 code3 code2 code1 code0 rf_in
-tran 20p 540n 0 20p
+tran 20p 490n 0 20p
 wrdata cal.txt rf_out en done code4 code3 code2 code1 code0 rf_in
 .endc
 .end

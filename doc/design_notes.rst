@@ -1451,9 +1451,12 @@ than the 0.3 mV above. With vctrl at 0 and at 2 V the figures agree to 0.1 ns, b
 the converter at its plateau within 7 ns.
 
 The logic sets the MSB when it raises cal, waits four cycles for the MSB and two for each later
-bit, and keeps the valid window of three cycles after the last decision, so done comes 18 to 19
-cycles (0.45 to 0.475 us) after en, against 22 to 23 before. The target of 16 to 18 cycles needs
-one-cycle bits, which the detector's tail above does not allow at 0.3 mV. The Icarus bench models
+bit, and keeps the valid window of three cycles after the last decision. The first logic of this
+kind started the search on en_seen, the third flop after en, so done came 18 to 19 cycles (0.45
+to 0.475 us) after en, against 22 to 23 before. It now starts on en_sync (see Start on the
+synchronised en below), so done comes 17 to 18 cycles (0.425 to 0.45 us) after en, inside the
+target of 16 to 18. A shorter search needs one-cycle bits, which the detector's tail above does
+not allow at 0.3 mV. The Icarus bench models
 the same settling: its comparator answers wrongly until 70 ns after cal and until 18 to 32 ns
 after a code step (by the size of the step), so a logic that decides a bit one cycle early fails
 it. It also pulses en low for 18 ns and for 2 ns at eight points of a wake (between en and cal,
@@ -1470,14 +1473,44 @@ Instance name read by slang
    (``signoff sim signoff/almgain.toml flow``), and ``circuits/cal_logic_gates.spice`` was
    regenerated from it (236 cells against 253, two of them fewer flip-flops).
 
-The wake and cal decks end soon after the earlier done. The wake deck asserts hold at 500 ns,
-lowers en at 570 ns (its calibrated gain is the mean of the 50 ns before), re-enables at 650 ns
-and ends at 750 ns, against 900 ns before. After done the gain dips by 0.15 to 0.2 dB while cal
-falls and is back within 0.01 dB of its final value by 510 ns, so the final window starts 10 ns
-after that. The cal deck steps the pilot down at 520 ns, reads the small-signal gain from 530 ns
-and ends at 540 ns (see the next entry), against 650 and 700 ns before. The cal figures take each bit's decision time from the
+Start on the synchronised en
+   The search started on en_seen, which samples en_sync one cycle later so that the state
+   registers never read en_sync's asynchronous fall. That cycle is spent before cal rises at
+   every wake. IDLE now starts on en_sync, whose rise comes on a clock edge two flops after en.
+   A start that meets en_sync's fall can leave the IDLE registers split between old and new
+   values, or a flop metastable for up to a cycle before anything reads it, so the split was
+   made harmless rather than impossible. The states are coded so that IDLE to SEARCH and IDLE
+   to READY change one bit each, and Yosys keeps the coding (``fsm_encoding = "none"``, no FSM
+   found in the synthesis log). cal is ``state[0]`` and done is READY, each gated by en_sync and
+   en_seen, and the code pins show the stored code in IDLE and the trial code otherwise, so two
+   flip-flops (cal_reg, done_reg) went away and no split reaches a pin. The abort a cycle later,
+   on en_seen low, puts state back to IDLE. The valid window keeps its three cycles after the
+   last decision: with two, an en that falls between the first and second edge after the
+   decision is seen only after the commit, and the Icarus sweep of the fall over every half
+   cycle failed on it (fall 428 and 440.5 ns after en, the code committed), so that trial was
+   dropped. With the new start the Icarus bench passes with en to cal 50 to 75 ns and en to
+   done 425 to 450 ns (``python3 rtl/run_logic_bench.py``, 0 failed checks, 0 unknown bits), and
+   the planted fault still fails it (201 failed checks). The flow run met its rows with no
+   routing violation and a worst slack of 0.531 ns at the slow corner and 0.102 ns at the fast
+   corner (``bash flow/run_flow.sh``), and the gate netlist has 197 cells. cal now comes 50 ns
+   after en at the earliest, against the 76 ns that the cal_settle bench plays. That bench was
+   not rerun, because its waits are counted from cal and the bias is up 8 to 12 ns after en
+   (bias_start), well before either.
+
+The wake and cal decks end soon after the earlier done. With the search that started on
+en_seen, the wake deck asserted hold at 500 ns, lowered en at 570 ns (its calibrated gain is the
+mean of the 50 ns before), re-enabled at 650 ns and ended at 750 ns, against 900 ns before.
+After done the gain dips by 0.15 to 0.2 dB while cal falls and is back within 0.01 dB of its
+final value 29 ns after done, so the final window starts after that. The cal deck stepped the
+pilot down at 520 ns, read the small-signal gain from 530 ns and ended at 540 ns (see the next
+entry), against 650 and 700 ns before. The cal figures take each bit's decision time from the
 code change that it makes, and bit 0's from done less the three-cycle valid window, because the
 waits are no longer equal.
+
+With the start on en_sync both decks raise en at 12 ns, 3 ns before a rising clock edge, so done
+comes at 440 ns. The wake deck asserts hold at 450 ns, lowers en at 520 ns (final window from
+470 ns, 30 ns after done), re-enables at 600 ns and ends at 680 ns. The cal deck steps the pilot
+down at 470 ns and ends at 490 ns. Both are 9% shorter than before, and so is their CPU.
 
 .. list-table:: Wake bench with this logic (``signoff sim signoff/almgain.toml wake``, extracted unit cells)
    :header-rows: 1
