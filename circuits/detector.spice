@@ -50,7 +50,7 @@ XRvbuf vsw vbuf gnd rppd w=4u l=6.9u ; buffer collectors about 0.5 V below vsw
 XCvbuf vbuf gnd cap_cmim w=25.8u l=25.8u
 
 * Input tap
-* 38.19 like units in parallel, the Thevenin resistance of the output tap
+* 37.32 like units in parallel, the Thevenin resistance of the output tap
 XRtap_a0 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a1 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a2 rf_in tap_a gnd rppd w=0.5u l=11.27u
@@ -88,15 +88,12 @@ XRtap_a33 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a34 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a35 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a36 rf_in tap_a gnd rppd w=0.5u l=11.27u
-XRtap_a37 rf_in tap_a gnd rppd w=0.5u l=11.27u
-XRtap_a38 rf_in tap_a gnd rppd w=0.5u l=11.27u
-XRtap_a39 rf_in tap_a gnd rppd w=0.5u l=60.46u ; a 0.190 unit, as the output tap's last shunt unit
+XRtap_a37 rf_in tap_a gnd rppd w=0.5u l=36.02u ; a 0.318 unit, as the output tap's last shunt unit
 XCw_tap_a tap_a gnd cparasitic c=10f
 
 * Output tap
-* 13 units from rf_out and 25.19 to gnd divide by 38.19/13 (9.36 dB). The 0.36 dB above 9 dB
-* puts the calibrated |S21| of slow_cold and fast_hot, each with three sigma of its samples,
-* equally far inside 8 to 10 dB (see the design notes).
+* 13 units from rf_out and 24.32 to gnd divide by 37.32/13 (9.16 dB). The 0.16 dB above 9 dB
+* puts the calibrated |S21| of slow_cold and fast_hot equally far from 9 dB (see the design notes).
 XRtap_b0 rf_out tap_b gnd rppd w=0.5u l=11.27u
 XRtap_b1 rf_out tap_b gnd rppd w=0.5u l=11.27u
 XRtap_b2 rf_out tap_b gnd rppd w=0.5u l=11.27u
@@ -134,8 +131,7 @@ XRshunt_b20 tap_b gnd gnd rppd w=0.5u l=11.27u
 XRshunt_b21 tap_b gnd gnd rppd w=0.5u l=11.27u
 XRshunt_b22 tap_b gnd gnd rppd w=0.5u l=11.27u
 XRshunt_b23 tap_b gnd gnd rppd w=0.5u l=11.27u
-XRshunt_b24 tap_b gnd gnd rppd w=0.5u l=11.27u
-XRshunt_b25 tap_b gnd gnd rppd w=0.5u l=60.46u ; a 0.190 unit, with b24 moves the trip 0.20 dB up
+XRshunt_b24 tap_b gnd gnd rppd w=0.5u l=36.02u ; a 0.318 unit, moves the trip 0.13 dB up
 XCw_tap_b tap_b gnd cparasitic c=10f
 
 * Preamplifier A

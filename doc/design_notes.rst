@@ -1270,6 +1270,21 @@ Low sample at fast_hot (cal_gain, attempt 5)
    dB and its sigma of 0.23 dB, the mean less three sigma is still about 7.9 dB, so the centring
    stays open until the offset phase is built.
 
+Trip moved 0.20 dB up (cal_gain, attempt 6)
+   With sigma 0.23 dB at fast_hot and 0.10 dB at slow_cold, the tap that leaves both ends the
+   same room at three sigma lies 0.2 dB above the one that centres their means. The taps were set
+   to 38.19/13 (9.36 dB, three more rppd units) and the cal bench run with the search that starts
+   on en_sync (``signoff sim signoff/almgain.toml cal --samples 10 -j 3``, schematic cells).
+   Fast_hot gave 8.57 to 9.17 dB, mean 8.84 dB and sigma 0.18 dB (8.30 dB at three sigma below).
+   Slow_cold gave 9.39 to 9.90 dB in samples 1 to 6, mean 9.56 dB, and sample 6 ended at code 31
+   with no bracket, the top of the trim range. The three added units changed the instance list,
+   so every sample drew a new mismatch set: fast_hot sample 6, 0.55 dB low before, now sat 0.02
+   dB from the mean, while sample 5 fell 0.30 dB. The sigma of ten samples therefore moves by
+   about a third between draws, and no tap setting buys room at one end without taking it from
+   the other. The midpoint of the two ends' means was 9.20 dB with these taps and 9.0 dB with
+   37.32/13, so 37.32/13 stays, centred on the means. Slow_cold samples 7 to 10 were not run.
+   The fit of both ends at three sigma waits for the offset phase (pending, calibration_centring).
+
 Crossings
 ---------
 

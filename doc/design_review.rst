@@ -335,9 +335,12 @@ run that README's results table names, unless a run is named in the row.
      - medium
      - The MSB is set with cal, the MSB waits 4 cycles and each later bit 2, from the cal_settle
        bench (slow_cold is the worst corner: 69 ns after cal, 18 to 32 ns after each later step).
-     - Wake bench t_cal: 0.466, 0.466 and 0.236 us at tt, slow_cold and fast_hot; done 0.461 us after en at every corner (18 to 19 cycles).
-       Icarus bench with en pulses of 18 and 2 ns at every bit, reset test and flow rows met.
-       Open against the plan's 16 to 18 cycles (pending, calibration_length).
+       The search starts on en_sync, one cycle before en_seen, with states coded so that a start
+       that meets en_sync's asynchronous fall reaches no pin.
+     - Done comes 17 to 18 cycles (0.425 to 0.45 us) after en: Icarus bench with en pulses of 18
+       and 2 ns at every bit and the fall of en swept over every half cycle, reset test and flow
+       rows met (README's CI run), and the cal and wake decks read 0.4285 us from en at 12 ns.
+       Closed.
    * - RV-13
      - The whole CI run took 67 minutes at 4d60908 and 143 minutes on a slower machine.
      - high
@@ -393,8 +396,8 @@ Review of the third plan
      - About 16 cycles cannot be reached under the plan's wait rule.
      - medium
      - MSB set with cal, each later bit timed to its own measured settling.
-     - cal_settle bench at slow_cold and fast_hot, wake bench t_cal: 18 to 19 cycles (as RV-12),
-       open.
+     - cal_settle bench at slow_cold and fast_hot, Icarus bench and wake bench: 17 to 18 cycles
+       (as RV-12). Closed.
    * - DR-18
      - A low pulse on en shorter than a clock period must abort the search.
      - medium
