@@ -36,8 +36,8 @@ XC2 code2 0 cparasitic c=10f
 XC1 code1 0 cparasitic c=10f
 XC0 code0 0 cparasitic c=10f
 
-* run the 680 ns at the default tolerance, with trapezoidal steps that keep the tone undamped
-.option reltol=1e-3 method=trap
+* trapezoidal steps keep the tone undamped, at the cal deck's tolerance
+.option reltol=2e-3 method=trap
 
 * Floating inner nodes of the powered-down detector need a larger gmin and a 10 Gohm shunt on every
 * node for the operating point.

@@ -1592,6 +1592,16 @@ Cost of a cal sample
    also the one that failed or took minutes in the ac bench (RV-11). What the ac read could save
    is the 12% of the sample after done.
 
+   A second round of trials ran fast_hot sample 2 of the 540 ns deck by hand from its run folder
+   (``rusage all`` after the transient, five runs side by side). The deck as committed took
+   27,689 accepted and 492 rejected points, 95,501 Newton iterations and 572 s, 77% of it in the
+   device loads. A step limit of 25 ps with trtol 10 took 23,655 accepted and 3,884 rejected
+   points and the same iterations; 30 ps, with or without trtol 10, took 22,677 accepted and
+   8,083 rejected points, 105,500 iterations and 650 s, and moved the gain by 0.012 dB. vntol
+   1e-5 with abstol 1e-10 changed nothing. reltol 2e-3 took 90,681 iterations and 177 rejected
+   points, 5% fewer, with the gain, code and trip within 0.0001 dB, so both decks now run at
+   2e-3. The step limit stays at 20 ps.
+
 .. list-table:: Cal bench with this logic and the 540 ns deck (``signoff sim signoff/almgain.toml cal --samples 3 -j 1``, extracted unit cells)
    :header-rows: 1
 
