@@ -50,7 +50,7 @@ XRvbuf vsw vbuf gnd rppd w=4u l=6.9u ; buffer collectors about 0.5 V below vsw
 XCvbuf vbuf gnd cap_cmim w=25.8u l=25.8u
 
 * Input tap
-* 37.32 like units in parallel, the Thevenin resistance of the output tap
+* 37.75 like units in parallel, the Thevenin resistance of the output tap
 XRtap_a0 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a1 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a2 rf_in tap_a gnd rppd w=0.5u l=11.27u
@@ -88,12 +88,13 @@ XRtap_a33 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a34 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a35 rf_in tap_a gnd rppd w=0.5u l=11.27u
 XRtap_a36 rf_in tap_a gnd rppd w=0.5u l=11.27u
-XRtap_a37 rf_in tap_a gnd rppd w=0.5u l=36.02u ; a 0.318 unit, as the output tap's last shunt unit
+XRtap_a37 rf_in tap_a gnd rppd w=0.5u l=15.12u ; a 0.75 unit, as the output tap's last shunt unit
 XCw_tap_a tap_a gnd cparasitic c=10f
 
 * Output tap
-* 13 units from rf_out and 24.32 to gnd divide by 37.32/13 (9.16 dB). The 0.16 dB above 9 dB
-* puts the calibrated |S21| of slow_cold and fast_hot equally far from 9 dB (see the design notes).
+* 13 units from rf_out and 24.75 to gnd divide by 37.75/13 (9.26 dB). The 0.26 dB above 9 dB
+* leaves slow_cold and fast_hot, each with three sigma of its samples, about equal room inside
+* 8 to 10 dB (see the design notes).
 XRtap_b0 rf_out tap_b gnd rppd w=0.5u l=11.27u
 XRtap_b1 rf_out tap_b gnd rppd w=0.5u l=11.27u
 XRtap_b2 rf_out tap_b gnd rppd w=0.5u l=11.27u
@@ -131,7 +132,7 @@ XRshunt_b20 tap_b gnd gnd rppd w=0.5u l=11.27u
 XRshunt_b21 tap_b gnd gnd rppd w=0.5u l=11.27u
 XRshunt_b22 tap_b gnd gnd rppd w=0.5u l=11.27u
 XRshunt_b23 tap_b gnd gnd rppd w=0.5u l=11.27u
-XRshunt_b24 tap_b gnd gnd rppd w=0.5u l=36.02u ; a 0.318 unit, moves the trip 0.13 dB up
+XRshunt_b24 tap_b gnd gnd rppd w=0.5u l=15.12u ; a 0.75 unit, 0.17 dB above the 37/13 of whole units
 XCw_tap_b tap_b gnd cparasitic c=10f
 
 * Preamplifier A
