@@ -1282,8 +1282,22 @@ Trip moved 0.20 dB up (cal_gain, attempt 6)
    dB from the mean, while sample 5 fell 0.30 dB. The sigma of ten samples therefore moves by
    about a third between draws, and no tap setting buys room at one end without taking it from
    the other. The midpoint of the two ends' means was 9.20 dB with these taps and 9.0 dB with
-   37.32/13, so 37.32/13 stays, centred on the means. Slow_cold samples 7 to 10 were not run.
-   The fit of both ends at three sigma waits for the offset phase (pending, calibration_centring).
+   37.32/13, so 37.32/13 was put back, centred on the means, as the starting point of the next
+   attempt. Slow_cold samples 7 to 10 were not run.
+
+Trip moved 0.10 dB up (cal_gain, attempt 7)
+   Over the two draws the sigma at fast_hot was 0.18 to 0.23 dB and at slow_cold 0.10 to 0.17 dB,
+   so the tap that leaves both ends equal room at three sigma lies about 0.1 dB above the one
+   that centres their means. The last partial unit of each tap (XRtap_a37, XRshunt_b24) went from
+   0.318 to 0.75 of a unit (l 15.12 um), so the taps divide by 37.75/13 (9.26 dB) with the same
+   instance list and so the same mismatch draw as the CI run of 6930f63. The cal bench at
+   fast_hot (``signoff sim signoff/almgain.toml cal --corner fast_hot --samples 6 -j 6``,
+   schematic cells) then gave 8.69, 8.63, 8.92, 8.70, 8.88 and 8.38 dB with codes 6, 5, 7, 4, 8
+   and 7: samples 1 to 5 kept their codes and moved by 0.003 dB, and sample 6 moved from code 6
+   (8.09 dB, same logic and 37.32/13) to code 7. A trim step is 0.28 dB at fast_hot, so a tap
+   move shifts the mean by its own size only over many samples, one code at a time. The
+   calibrated gain of the CI run of the final commit is in README. The fit of both ends at three
+   sigma with room to spare waits for the offset phase (pending, calibration_centring).
 
 Crossings
 ---------
