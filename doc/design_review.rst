@@ -356,7 +356,8 @@ run that README's results table names, unless a run is named in the row.
      - The detector's ratio was found to hold within 0.03 dB over the corners (cal_ratio bench);
        the shift is the input match of the rppd termination, which no on-chip ratio senses.
        The taps moved 0.13 dB up (37.32/13) so that both temperature ends sit about equally far
-       from 9 dB.
+       from 9 dB, and then 0.10 dB further (37.75/13) so that both have about equal room at
+       three sigma, with the same instance list and so the same mismatch draw.
      - Cal bench, 10 samples a corner: means 8.97, 9.36 and 8.53 dB (sigma 0.085, 0.099 and 0.232 dB) at tt, slow_cold and fast_hot; trip_ratio_db means 9.12, 9.14 and 9.14 dB, within 0.03 dB of tt; fast_hot sample 6 ended at 7.97 dB, below the row, and the converter fix after that run is recorded in the design notes. Cal bench on the nominal chip at the five
        crossings (``make cal-crossings``): match -0.49 to +0.19 dB, following the resistor
        corner alone. Open at fast_hot until the offset phase is built (pending,
