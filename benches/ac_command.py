@@ -64,11 +64,13 @@ def main():
     try:
         # Wake the core once for each code and step vctrl alone, because a re-wake of the PTAT core
         # to change the code stalled the transient at fast_hot (timestep too small in its Q1).
-        settled = []
-        for code in sorted({state[0] for state in states}):
+        settled, short_steps = [], []
+        codes = sorted({state[0] for state in states})
+        for code in codes:
             group = [state for state in states if state[0] == code]
             print(f"ac: waking the core at code {code} and stepping through {len(group)} states", file=sys.stderr)
-            settled += settle.settle(folder, root, header, netlist, group, log=f"settle_{code}.log")
+            settled += settle.settle(folder, root, header, netlist, group, log=f"settle_{code}.log",
+                                     short_steps=short_steps)
         with open(os.path.join(root, "benches", "ac_sweep.sp")) as handle:
             template = handle.read()
         devices = headroom.core_devices(netlist, root)
@@ -102,6 +104,7 @@ def main():
                   f"{1e3 * probe['q2_cell1']:.3f} and {1e3 * probe['q2_cell2']:.3f} mA, cell 1 steers {share:.3f} "
                   f"to Q3 (method {method})", file=sys.stderr)
         check_bias(currents)
+        print(settle.short_step_line("ac", short_steps, len(codes)), file=sys.stderr)
         print(settle.later_methods_line("ac", [method for _, method in results]), file=sys.stderr)
         children = os.times()
         print(f"ac: ngspice used {children.children_user + children.children_system:.0f} s of CPU", file=sys.stderr)

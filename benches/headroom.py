@@ -161,7 +161,7 @@ def main():
     states = headroom_states()
     report = []
     try:
-        settled = []
+        settled, short_steps = [], []
         for group in headroom_groups():
             name = f"settle_code{group[0][0]}_cal_{'high' if group[0][2] else 'low'}"
             run_folder = os.path.join(folder, name)
@@ -169,7 +169,7 @@ def main():
             settle.write_spiceinit(run_folder, root)
             print(f"headroom: waking the core and stepping through {len(group)} states in {name}", file=sys.stderr)
             try:
-                settled += settle.settle(run_folder, root, header, netlist, group)
+                settled += settle.settle(run_folder, root, header, netlist, group, short_steps=short_steps)
             except RuntimeError as error:
                 raise RuntimeError(f"{name}: {error}") from error
         with open(os.path.join(root, "benches", "headroom.sp")) as handle:
@@ -204,6 +204,7 @@ def main():
                 highest = (high[0], high[1], describe(state))
             if low is not None and (lowest is None or low[0] < lowest[0]):
                 lowest = (low[0], low[1], describe(state))
+        print(settle.short_step_line("headroom", short_steps, len(headroom_groups())), file=sys.stderr)
         print(settle.later_methods_line("headroom", methods), file=sys.stderr)
         children = os.times()
         print(f"headroom: ngspice used {children.children_user + children.children_system:.0f} s of CPU", file=sys.stderr)

@@ -31,6 +31,7 @@ OP_METHODS = (
 DEVICE_PINS = ("1", "dt")
 HBT_PINS = ("s1", "t")
 CUTOFF_VBE = 0.3
+SUPPLY_NODES = ("vcc", "vddd", "0")
 WAKE_NS = 900
 STEP_NS = 80
 EDGE_NS = 4
@@ -40,8 +41,13 @@ CODE_STEP_NS = 300
 CODE_OFF_NS = 100
 BIT_STAGGER_NS = 8
 PRINT_NS = 5
-# The settle transient only hands its end over, so its step may grow to the print step.
+# The settle transient only hands its end over, so its step may grow to the print step. At the
+# crossing slow_hot the wake stopped with "timestep too small" in the PTAT core's Q1 as the
+# reference sink ramped in, with 5 ns at some codes and with 1 ns at others, and 0.2 ns ran through.
+# A run that stops so is repeated with the shorter steps in turn and counted.
 MAX_STEP_NS = 5
+RETRY_STEPS_NS = (1, 0.2)
+STEP_FAILED = "Timestep too small"
 
 
 def stdcell_netlist():
@@ -96,15 +102,29 @@ def node_name(name):
 
 def free_nodes(voltages, devices):
     """The emitter of every HBT that is cut off in these voltages, or its base and collector where
-    the emitter is gnd, so that no cut-off device has every terminal held."""
+    the emitter is gnd, so that no cut-off device has every terminal held.
+
+    A cut-off cascode, whose emitter is the collector of another cut-off device, has its collector
+    freed in place of the emitter. With the node between the two free, Newton swung it between two
+    points at 85 C (the powered-down detector's cascode nodes, 0.095 V and -0.004 V).
+    """
     values = {node_name(name): value for name, value in voltages.items()}
     values["0"] = 0.0
-    free = set()
+    cutoff = {}
     for device, (collector, base, emitter) in devices.items():
         if base not in values or emitter not in values:
             raise ValueError(f"{device}: no settled voltage at its base or emitter")
         if values[base] - values[emitter] < CUTOFF_VBE:
-            free.update((emitter,) if emitter != "0" else (base, collector))
+            cutoff[device] = (collector, base, emitter)
+    collectors = {collector for collector, _, _ in cutoff.values()}
+    free = set()
+    for collector, base, emitter in cutoff.values():
+        if emitter == "0":
+            free.update((base, collector))
+        elif emitter in collectors and collector not in SUPPLY_NODES:
+            free.add(collector)
+        else:
+            free.add(emitter)
     free.discard("0")
     return free
 
@@ -233,18 +253,46 @@ def read_points(path, times_ns):
     return points
 
 
-def settle(folder, root, header, netlist, states, log="settle.log"):
-    """Run the settle deck through every state and return each state's node voltages."""
+def settle_deck(root, header, netlist, states, max_step_ns):
+    """The settle deck that steps through the states with one largest step."""
     times = sample_times_ns(states)
     with open(os.path.join(root, "benches", "settle_core.sp")) as handle:
         template = handle.read()
-    deck = template.format(header=header, netlist=netlist, stdcells=stdcell_netlist(), print_ns=PRINT_NS,
-                           start_ns=times[0] - 2 * PRINT_NS, stop_ns=times[-1], max_step_ns=MAX_STEP_NS,
+    return template.format(header=header, netlist=netlist, stdcells=stdcell_netlist(), print_ns=PRINT_NS,
+                           start_ns=times[0] - 2 * PRINT_NS, stop_ns=times[-1], max_step_ns=max_step_ns,
                            **state_sources(states))
-    with open(os.path.join(folder, "settle.sp"), "w") as handle:
-        handle.write(deck)
-    run_ngspice(folder, "settle.sp", log)
-    return read_points(os.path.join(folder, "settle.raw"), times)
+
+
+def settle(folder, root, header, netlist, states, log="settle.log", short_steps=None):
+    """Run the settle deck through every state and return each state's node voltages.
+
+    A run that stops with a timestep too small is run again with each shorter step in turn, and
+    its log is kept beside; short_steps, a list, gets the log's name and the step for the count.
+    """
+    steps = (MAX_STEP_NS,) + RETRY_STEPS_NS
+    for max_step_ns in steps:
+        with open(os.path.join(folder, "settle.sp"), "w") as handle:
+            handle.write(settle_deck(root, header, netlist, states, max_step_ns))
+        try:
+            run_ngspice(folder, "settle.sp", log)
+            break
+        except RuntimeError:
+            with open(os.path.join(folder, log)) as handle:
+                stalled = STEP_FAILED.lower() in handle.read().lower()
+            if max_step_ns == steps[-1] or not stalled:
+                raise
+            os.replace(os.path.join(folder, log), os.path.join(folder, f"{log}.step{max_step_ns:g}ns"))
+    if short_steps is not None and max_step_ns != MAX_STEP_NS:
+        short_steps.append((os.path.join(os.path.basename(folder), log), max_step_ns))
+    return read_points(os.path.join(folder, "settle.raw"), sample_times_ns(states))
+
+
+def short_step_line(bench, short_steps, runs):
+    """The count of settle runs that needed a shorter step, with the step of each."""
+    line = f"{bench}: {len(short_steps)} of {runs} settle runs needed a step under {MAX_STEP_NS} ns"
+    if short_steps:
+        line += " (" + ", ".join(f"{log} {step:g} ns" for log, step in short_steps) + ")"
+    return line
 
 
 def run_operating_point(folder, name, deck_for):

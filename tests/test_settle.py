@@ -215,3 +215,87 @@ def test_a_device_without_a_settled_voltage_fails():
 def test_later_methods_are_counted():
     assert settle.later_methods_line("ac", [1, 1, 1]) == "ac: 0 of 3 states needed a later method"
     assert settle.later_methods_line("ac", [1, 2, 1, 5]) == "ac: 2 of 4 states needed a later method (states 2, 4)"
+
+
+CASCODE = dict(DEVICES, **{"q.xa.xt.xqcas_n_a.qnpn13g2": ("xa.xt.out_n_a", "xa.xt.vcas", "xa.xt.casc_n_a")})
+
+
+def cascode_settled(vbe_in):
+    voltages = settled(vbe_in, 0.8)
+    voltages.update({"v(xa.xt.out_n_a)": 1e-6, "v(xa.xt.vcas)": vbe_in + 0.9 if vbe_in else 0.0})
+    return voltages
+
+
+def test_a_cut_off_cascode_frees_its_collector():
+    cards = settle.nodeset_lines(cascode_settled(0.0), CASCODE)
+    assert ".nodeset v(xa.xt.casc_n_a)=0" in cards
+    assert "v(xa.xt.out_n_a)" not in cards and "v(xa.xt.tail_a)" not in cards
+    assert ".nodeset v(xa.xt.vcas)=0" in cards and ".nodeset v(xa.xt.in_a)=0" in cards
+
+
+def test_a_conducting_cascode_keeps_every_terminal():
+    cards = settle.nodeset_lines(cascode_settled(0.85), CASCODE)
+    for node in ("casc_n_a", "out_n_a", "tail_a", "vcas"):
+        assert f"v(xa.xt.{node})" in cards
+
+
+def test_a_cut_off_device_under_a_supply_collector_frees_its_emitter():
+    devices = {"q.a": ("x.c", "x.b", "x.m"), "q.b": ("vcc", "x.b2", "x.c")}
+    voltages = {"v(x.c)": 0.0, "v(x.b)": 0.0, "v(x.m)": 0.0, "v(x.b2)": 0.0, "v(vcc)": 2.5}
+    assert settle.free_nodes(voltages, devices) == {"x.m", "x.c"}
+
+
+def test_short_steps_are_counted():
+    assert settle.short_step_line("headroom", [], 6) == "headroom: 0 of 6 settle runs needed a step under 5 ns"
+    line = settle.short_step_line("ac", [("settle_16.log", 1), ("settle_31.log", 0.2)], 3)
+    assert line == "ac: 2 of 3 settle runs needed a step under 5 ns (settle_16.log 1 ns, settle_31.log 0.2 ns)"
+
+
+def fake_settle_runs(tmp_path, monkeypatch, outcomes):
+    steps = []
+
+    def fake_run(folder, deck, log):
+        text = open(os.path.join(folder, deck)).read()
+        steps.append(text.split("tran ")[1].split()[3])
+        outcome = outcomes[len(steps) - 1]
+        (tmp_path / log).write_text(outcome)
+        if outcome != "ok":
+            raise RuntimeError(outcome)
+        (tmp_path / "settle.raw").write_text(RAW.replace("1.0e-07", "0.9e-06").replace("2.0e-07", "0.9e-06"))
+
+    monkeypatch.setattr(settle, "run_ngspice", fake_run)
+    monkeypatch.setattr(settle, "read_points", lambda path, times: [{"v(a)": 1.0}])
+    monkeypatch.setattr(settle, "stdcell_netlist", lambda: "cells.spice")
+    return steps
+
+
+def test_a_stalled_settle_is_rerun_with_shorter_steps(tmp_path, monkeypatch):
+    root = os.path.join(os.path.dirname(__file__), "..")
+    steps = fake_settle_runs(tmp_path, monkeypatch, ["Timestep too small", "doAnalyses: TRAN:  Timestep too small", "ok"])
+    short = []
+    settle.settle(str(tmp_path), root, "h", "n", [(16, 0.0, 1, 1)], short_steps=short)
+    assert steps == ["5n", "1n", "0.2n"]
+    assert short == [(os.path.join(tmp_path.name, "settle.log"), 0.2)]
+
+
+def test_a_settle_at_the_first_step_is_not_counted(tmp_path, monkeypatch):
+    root = os.path.join(os.path.dirname(__file__), "..")
+    steps = fake_settle_runs(tmp_path, monkeypatch, ["ok"])
+    short = []
+    settle.settle(str(tmp_path), root, "h", "n", [(16, 0.0, 1, 1)], short_steps=short)
+    assert steps == ["5n"] and short == []
+
+
+def test_a_settle_that_fails_otherwise_is_not_rerun(tmp_path, monkeypatch):
+    root = os.path.join(os.path.dirname(__file__), "..")
+    steps = fake_settle_runs(tmp_path, monkeypatch, ["singular matrix", "ok"])
+    with pytest.raises(RuntimeError):
+        settle.settle(str(tmp_path), root, "h", "n", [(16, 0.0, 1, 1)])
+    assert steps == ["5n"]
+
+
+def test_a_settle_stalled_at_every_step_fails(tmp_path, monkeypatch):
+    root = os.path.join(os.path.dirname(__file__), "..")
+    fake_settle_runs(tmp_path, monkeypatch, ["Timestep too small"] * 3)
+    with pytest.raises(RuntimeError):
+        settle.settle(str(tmp_path), root, "h", "n", [(16, 0.0, 1, 1)])
