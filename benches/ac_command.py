@@ -80,15 +80,16 @@ def main():
         def run_state(state, voltages):
             code, vctrl = state[0], state[1]
             name = f"{code}_{vctrl:g}"
-            with open(os.path.join(folder, f"nodeset_{name}.inc"), "w") as handle:
-                handle.write(settle.nodeset_lines(voltages, devices))
+            def write_nodeset(cascode):
+                with open(os.path.join(folder, f"nodeset_{name}.inc"), "w") as handle:
+                    handle.write(settle.nodeset_lines(voltages, devices, cascode))
 
             def deck_for(options, control):
                 return template.format(header=header, netlist=netlist, stdcells=stdcells, nodeset=f"nodeset_{name}.inc",
                                        code=code, vc=f"{vctrl:g}", ac_file=f"ac_{name}.txt", probes=probes,
                                        op_options=options, op_control=control)
 
-            log, method = settle.run_operating_point(folder, f"ac_{name}", deck_for)
+            log, method = settle.run_operating_point(folder, f"ac_{name}", deck_for, write_nodeset)
             print(f"ac: code {code}, vctrl {vctrl:g} V: operating point by method {method}", file=sys.stderr)
             return read_probes(log, groups), method
 

@@ -182,8 +182,9 @@ def main():
         highest, lowest, methods = None, None, []
         for index, (state, nodes) in enumerate(zip(states, settled)):
             name = f"state{index}"
-            with open(os.path.join(folder, f"nodeset_{name}.inc"), "w") as handle:
-                handle.write(settle.nodeset_lines(nodes, devices))
+            def write_nodeset(cascode, name=name, nodes=nodes):
+                with open(os.path.join(folder, f"nodeset_{name}.inc"), "w") as handle:
+                    handle.write(settle.nodeset_lines(nodes, devices, cascode))
 
             def deck_for(options, control, name=name, state=state):
                 return template.format(header=header, netlist=netlist, stdcells=stdcells, nodeset=f"nodeset_{name}.inc",
@@ -191,7 +192,7 @@ def main():
                                        op_options=options, op_control=control,
                                        commands=commands.format(raw=f"{name}.raw"))
 
-            log, method = settle.run_operating_point(folder, name, deck_for)
+            log, method = settle.run_operating_point(folder, name, deck_for, write_nodeset)
             methods.append(method)
             voltages = settle.read_last_point(os.path.join(folder, f"{name}.raw"))
             high, low = extremes(devices, read_currents(log), voltages, state)

@@ -9,19 +9,21 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # A transient operating point is no operating point, so its start counts as a failure.
 FAILED = r"^Error|simulation\(s\) aborted|Transient op started|Transient op failed|failed!"
-# Operating-point methods tried in turn: option card, then the control line before the analysis.
-# optran sets first Newton, gmin stepping and source stepping, and its zero times switch the
-# transient fallback off. The first method is plain Newton from the settled state with no aid. The
-# later ones carry the shunts and the larger gmin that the circuit needed before every node had a DC
-# path, and each bench counts the states that reach them.
+# Operating-point methods tried in turn: option card, control line before the analysis, and whether
+# the nodeset frees the collector of each cut-off cascode in place of its emitter. optran sets
+# first Newton, gmin stepping and source stepping, and its zero times switch the transient fallback
+# off. The first two methods are plain Newton from the settled state with no aid. The later ones
+# carry the shunts and the larger gmin that the circuit needed before every node had a DC path, and
+# each bench counts the states that reach any method after the first.
 OP_METHODS = (
-    ("gmin=1e-12", "optran 1 0 0 0 0 0"),
-    ("gmin=1e-10 rshunt=1e10", "optran 1 0 1 0 0 0"),
-    ("gmin=1e-10 rshunt=1e10", "optran 0 1 0 0 0 0"),
-    ("gmin=1e-10 rshunt=1e10 gminsteps=20 noopiter", ""),
-    ("gmin=1e-11 rshunt=1e10", "optran 1 0 1 0 0 0"),
-    ("gmin=1e-9 rshunt=1e10", "optran 1 0 1 0 0 0"),
-    ("gmin=1e-10 rshunt=1e9 itl1=1000 reltol=1e-3", "optran 1 0 1 0 0 0"),
+    ("gmin=1e-12", "optran 1 0 0 0 0 0", False),
+    ("gmin=1e-12", "optran 1 0 0 0 0 0", True),
+    ("gmin=1e-10 rshunt=1e10", "optran 1 0 1 0 0 0", False),
+    ("gmin=1e-10 rshunt=1e10", "optran 0 1 0 0 0 0", False),
+    ("gmin=1e-10 rshunt=1e10 gminsteps=20 noopiter", "", False),
+    ("gmin=1e-11 rshunt=1e10", "optran 1 0 1 0 0 0", False),
+    ("gmin=1e-9 rshunt=1e10", "optran 1 0 1 0 0 0", False),
+    ("gmin=1e-10 rshunt=1e9 itl1=1000 reltol=1e-3", "optran 1 0 1 0 0 0", False),
 )
 # A nodeset holds its node fixed until every device has converged. The series node of a MIM
 # capacitor, the thermal and substrate nodes inside a kit device and one terminal of each cut-off
@@ -100,13 +102,15 @@ def node_name(name):
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
-def free_nodes(voltages, devices):
+def free_nodes(voltages, devices, cascode_collectors=False):
     """The emitter of every HBT that is cut off in these voltages, or its base and collector where
     the emitter is gnd, so that no cut-off device has every terminal held.
 
-    A cut-off cascode, whose emitter is the collector of another cut-off device, has its collector
-    freed in place of the emitter. With the node between the two free, Newton swung it between two
-    points at 85 C (the powered-down detector's cascode nodes, 0.095 V and -0.004 V).
+    With cascode_collectors, a cut-off cascode, whose emitter is the collector of another cut-off
+    device, has its collector freed in place of the emitter. Either choice can leave Newton
+    swinging between two points on the node between the two devices when every junction sits at
+    zero bias: the powered-down detector's cascode node did so at 85 C with the emitter free
+    (0.095 V and -0.004 V), and its load node did so at 27 C with the collector free.
     """
     values = {node_name(name): value for name, value in voltages.items()}
     values["0"] = 0.0
@@ -121,7 +125,7 @@ def free_nodes(voltages, devices):
     for collector, base, emitter in cutoff.values():
         if emitter == "0":
             free.update((base, collector))
-        elif emitter in collectors and collector not in SUPPLY_NODES:
+        elif cascode_collectors and emitter in collectors and collector not in SUPPLY_NODES:
             free.add(collector)
         else:
             free.add(emitter)
@@ -129,10 +133,10 @@ def free_nodes(voltages, devices):
     return free
 
 
-def nodeset_lines(voltages, devices=None):
+def nodeset_lines(voltages, devices=None, cascode_collectors=False):
     """A .nodeset card for every circuit node, skipping currents, time, the nodes inside kit devices
     and, with the HBTs given, the terminals of each one that is cut off."""
-    free = free_nodes(voltages, devices) if devices else set()
+    free = free_nodes(voltages, devices, cascode_collectors) if devices else set()
     for device in devices or {}:
         instance = device[2:].rsplit(".", 1)[0]
         free.update(f"{instance}.{pin}" for pin in HBT_PINS)
@@ -295,13 +299,16 @@ def short_step_line(bench, short_steps, runs):
     return line
 
 
-def run_operating_point(folder, name, deck_for):
+def run_operating_point(folder, name, deck_for, write_nodeset=None):
     """Run one state's deck with each operating-point method in turn until one converges.
 
     Every state starts with the first method, so that the number of the method that converged
-    tells how far the circuit is from a plain Newton operating point.
+    tells how far the circuit is from a plain Newton operating point. write_nodeset, given the
+    method's cascode choice, writes the nodeset file that the deck includes.
     """
-    for index, (options, control) in enumerate(OP_METHODS):
+    for index, (options, control, cascode) in enumerate(OP_METHODS):
+        if write_nodeset is not None:
+            write_nodeset(cascode)
         with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
             handle.write(deck_for(options, control))
         try:

@@ -141,23 +141,39 @@ def test_every_state_starts_with_plain_newton(tmp_path, monkeypatch):
     def fake_run(folder, deck, log, timeout=3600):
         text = (tmp_path / deck).read_text()
         tried.append(text)
-        if text != settle.OP_METHODS[3][0]:
+        if text != settle.OP_METHODS[3][0] + settle.OP_METHODS[3][1]:
             (tmp_path / log).write_text("no convergence")
             raise RuntimeError("no convergence")
         return "converged"
 
     monkeypatch.setattr(settle, "run_ngspice", fake_run)
-    log, method = settle.run_operating_point(str(tmp_path), "state", lambda options, control: options)
+    log, method = settle.run_operating_point(str(tmp_path), "state", lambda options, control: options + control)
     assert (log, method) == ("converged", 4)
-    assert tried[0] == settle.OP_METHODS[0][0]
+    assert tried[0] == settle.OP_METHODS[0][0] + settle.OP_METHODS[0][1]
     assert len(tried) == 4
     assert (tmp_path / "state.try1.log").exists() and not (tmp_path / "state.try4.log").exists()
 
 
 def test_the_first_method_has_no_aid():
-    options, control = settle.OP_METHODS[0]
+    options, control, cascode = settle.OP_METHODS[0]
     assert "rshunt" not in options and options == "gmin=1e-12"
-    assert control.split()[1:4] == ["1", "0", "0"]
+    assert control.split()[1:4] == ["1", "0", "0"] and not cascode
+
+
+def test_the_second_method_is_plain_newton_with_the_cascode_collectors_free(tmp_path, monkeypatch):
+    assert settle.OP_METHODS[1] == settle.OP_METHODS[0][:2] + (True,)
+    assert not any(cascode for _, _, cascode in settle.OP_METHODS[2:])
+    written = []
+
+    def fake_run(folder, deck, log, timeout=3600):
+        if len(written) < 2:
+            (tmp_path / log).write_text("no convergence")
+            raise RuntimeError("no convergence")
+        return "converged"
+
+    monkeypatch.setattr(settle, "run_ngspice", fake_run)
+    log, method = settle.run_operating_point(str(tmp_path), "state", lambda options, control: options, written.append)
+    assert written == [False, True] and method == 2
 
 
 def test_no_method_fails(tmp_path, monkeypatch):
@@ -227,14 +243,15 @@ def cascode_settled(vbe_in):
 
 
 def test_a_cut_off_cascode_frees_its_collector():
-    cards = settle.nodeset_lines(cascode_settled(0.0), CASCODE)
+    assert "v(xa.xt.out_n_a)" in settle.nodeset_lines(cascode_settled(0.0), CASCODE)
+    cards = settle.nodeset_lines(cascode_settled(0.0), CASCODE, cascode_collectors=True)
     assert ".nodeset v(xa.xt.casc_n_a)=0" in cards
     assert "v(xa.xt.out_n_a)" not in cards and "v(xa.xt.tail_a)" not in cards
     assert ".nodeset v(xa.xt.vcas)=0" in cards and ".nodeset v(xa.xt.in_a)=0" in cards
 
 
 def test_a_conducting_cascode_keeps_every_terminal():
-    cards = settle.nodeset_lines(cascode_settled(0.85), CASCODE)
+    cards = settle.nodeset_lines(cascode_settled(0.85), CASCODE, cascode_collectors=True)
     for node in ("casc_n_a", "out_n_a", "tail_a", "vcas"):
         assert f"v(xa.xt.{node})" in cards
 
@@ -242,7 +259,7 @@ def test_a_conducting_cascode_keeps_every_terminal():
 def test_a_cut_off_device_under_a_supply_collector_frees_its_emitter():
     devices = {"q.a": ("x.c", "x.b", "x.m"), "q.b": ("vcc", "x.b2", "x.c")}
     voltages = {"v(x.c)": 0.0, "v(x.b)": 0.0, "v(x.m)": 0.0, "v(x.b2)": 0.0, "v(vcc)": 2.5}
-    assert settle.free_nodes(voltages, devices) == {"x.m", "x.c"}
+    assert settle.free_nodes(voltages, devices, cascode_collectors=True) == {"x.m", "x.c"}
 
 
 def test_short_steps_are_counted():
