@@ -27,8 +27,8 @@ XRsink2 sink_e2 gnd gnd rppd w=1u l=15.1u
 
 * Reference string
 * vcas and vr follow vsw, which holds the cascode and rectifier Vce away from vcc.
-XRdrop vsw vcas gnd rppd w=1u l=15u ; 0.5 V, splits the room between the inputs and the cascodes
-XRdrop_r vcas vr gnd rppd w=1u l=10u ; keeps vr near its old level after the longer Rdrop
+XRdrop vsw vcas gnd rppd w=1u l=13u ; about 0.47 V at tt, gives the inputs 0.56 V at 2.375 V and 85 C and leaves the cascodes 0.66 V
+XRdrop_r vcas vr gnd rppd w=1u l=12u ; with Rdrop 25 um in all, so vr does not move
 XRfoot vr sink gnd rppd w=1u l=11.2u ; sinks 0.55 V Vce at 2.375 V and 85 C, under 1.45 V at 2.625 V and -40 C
 XCvcas vcas vsw cap_cmim w=18.3u l=18.3u
 XCvr vr vsw cap_cmim w=18.3u l=18.3u
