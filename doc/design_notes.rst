@@ -1629,3 +1629,150 @@ search itself (3.7 Newton iterations a point, three quarters of it in the device
 only a shorter search or fewer devices in the whole-circuit decks would cut further. The time
 limits in ``signoff/almgain.toml`` are four times the longest runs here: 75 minutes for a cal
 sample and 95 minutes for the wake bench.
+
+Operating points at the crossings
+---------------------------------
+
+This section covers the headroom bench at the crossings of ``benches/blocks.toml`` after the
+operating-point paths above, and what was changed so that it gives a figure at every one of them.
+Every figure is from the schematic (``signoff sim benches/blocks.toml headroom --corner C``) unless
+the entry names ``signoff/almgain.toml``, whose headroom rows run on the extracted unit cells.
+
+Powered-down detector at 85 C
+   At slow_hot no cal-low state found an operating point with any of the seven methods. The nodes
+   that swung were not short of a DC path. Every node of the powered-down detector has one and
+   sits within a few uV of gnd, with every junction at zero bias. The swing came from the nodeset
+   that the settle transient hands over. The input units and the cascodes above them are both cut
+   off there, so the nodeset freed the emitter of each, and the cascode node casc_n_a, which is
+   both the input units' collector and the cascode's emitter, then swung between 0.095 V and
+   -0.004 V at every iteration (an operating point from the settled state at code 0, vctrl 0 V,
+   slow_hot). A wider switch on that node only scaled the swing (0.022 V with 4 um), and a switch
+   on tail_a and tail_b or on vcas, or 1 Mohm from casc to tail, did not stop it. Freeing the
+   cascode's collector in place of its emitter converged by plain Newton at once. At tt the same
+   choice fails the other way (the load node out_n_a then swings by 66 uV), so neither rule holds
+   everywhere. The benches therefore try plain Newton twice before any aid: first with the emitter
+   of every cut-off device free, then with the collector of every cut-off cascode free. The second
+   try counts as a later method. No circuit path was added, so the disabled current does not move.
+
+Settle transient at slow_hot
+   The settle transient that starts each headroom and ac run stopped with "timestep too small" in
+   the PTAT core's Q1 about 27 ns after en, as the reference sink ramps in and vref falls from
+   1.55 V to 1.07 V. It happened with the 5 ns largest step at code 31 with cal high, and with
+   5 ns and 1 ns at code 16 with cal low, and 0.2 ns ran through (90 s against 31 s for 1 ns). The
+   waveform is smooth at 0.1 ns, so this is a step-control failure and not an oscillation. A
+   settle run that stops so is repeated with 1 ns and then 0.2 ns, and each bench prints how many
+   of its settle runs needed a shorter step. Which runs need it changes from one netlist to the
+   next (two of six at slow_hot before the detector changes below, none after, one at
+   fast_hot_low).
+
+Detector sink units
+   With cal high at fast_hot_low, the sink units at the foot of the detector's reference string
+   had 0.400 V from collector to emitter, and 0.404 V at slow_hot. The string's drop is PTAT and
+   the supply is lowest there. XRfoot, between vr and the sinks, was shortened from 14.8 to 11.2
+   um. That raises the sinks' collectors by about 0.15 V at 85 C and about 0.1 V at -40 C, and
+   leaves vr, vcas and the sink current as they were. At fast_cold the sinks now see 1.444 V, the
+   highest Vce of that crossing.
+
+Detector input units
+   With the sinks mended, the lowest Vce at fast_hot_low was 0.478 V in the input units of both
+   preamplifiers (0.462 V at slow_hot). Their Vce is vcas less the cascode's Vbe less tail, and
+   vcas hangs a PTAT drop below vsw. XRdrop was shortened from 15 to 13 um and XRdrop_r lengthened
+   from 10 to 12 um, which raises vcas by about 0.09 V at 85 C and leaves vr in place. This trades
+   against the cascodes, whose Vce is the Rdrop drop less the load drop plus Vbe and does not
+   depend on the supply, and which are tightest at -40 C. At fast_cold the cascodes now see
+   0.470 V (0.523 V before), under headroom_min. No split of the string meets both ends: the
+   input units need vcas to rise at 85 C relative to vsw, where the PTAT drop makes it fall. A
+   vcas taken a fixed level above vb, so that it follows the input pair's Vbe instead of vsw,
+   would give both devices about 0.55 V or more at every crossing, but it also moves vr and the
+   rectifiers and was not built.
+
+The detector bench at tt (``signoff sim benches/blocks.toml detector --corner tt``, schematic)
+gave these figures before and after the two string changes. The trip moved by 0.0007 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - XRfoot 11.2 um
+     - and XRdrop 13 um, XRdrop_r 12 um
+   * - trip_db, trip_30_db (dB)
+     - 9.43695, 9.44008
+     - 9.43695, 9.44008
+     - 9.43765, 9.44078
+   * - trip_det_db (dB)
+     - 9.43226
+     - 9.43226
+     - 9.43296
+   * - slope_mv_db
+     - 18.8213
+     - 18.8213
+     - 18.8445
+   * - det_cm (V)
+     - 1.01395
+     - 1.01388
+     - 1.01577
+   * - idet_ma
+     - 3.89223
+     - 3.89223
+     - 3.89251
+   * - wake_err_db
+     - -0.00650
+     - -0.00650
+     - -0.00635
+   * - settle_ns, settle_b_ns
+     - 6.0936, 12.5876
+     - 6.0934, 12.5869
+     - 6.1057, 12.5853
+   * - decision_errors
+     - 2
+     - 2
+     - 2
+
+The bench reports two decision errors at tt in all three runs. They are the steps at 9.43 and
+9.4 dB, which lie under the trip of 9.437 dB since the trip was moved 0.20 dB up, while
+``benches/detector.sp`` still expects every step above 9.23 dB to trip.
+
+.. list-table:: Headroom bench after these changes: highest Vce, lowest conducting Vce (V), states that needed a later method, and the detector's lowest devices
+   :header-rows: 1
+
+   * - corner
+     - highest
+     - lowest conducting
+     - later methods
+     - detector input, cascode, sink units
+   * - slow_hot
+     - 1.379
+     - 0.508 (bias_ptat XQf)
+     - 10 of 19 (cal low and power-down)
+     - 0.547, 0.709, 0.555
+   * - fast_cold
+     - 1.444 (sink units)
+     - 0.470 (detector cascode)
+     - 0 of 19
+     - 0.865, 0.470, 1.444
+   * - fast_hot_low
+     - 1.382
+     - 0.548 (cell 1 Q3)
+     - 1 of 19 (power-down)
+     - 0.562, 0.660, 0.550
+   * - passive_slow
+     - 1.328
+     - 0.567 (detector cascode)
+     - 0 of 19
+     - 0.721, 0.567, 0.978
+   * - passive_fast
+     - 1.363
+     - 0.614 (cell 1 Q3)
+     - 0 of 19
+     - 0.674, 0.626, 0.960
+   * - slow_cold, extracted cells
+     - 1.325
+     - 0.562 (detector cascode)
+     - 0 of 19
+     - 0.640, 0.562, 1.191
+
+The detector's figures are from cal high, where it conducts. Before these changes the crossings
+gave no figure at slow_hot, 1.349 and 0.523 V at fast_cold, 1.385 and 0.400 V at fast_hot_low,
+1.329 and 0.607 V at passive_slow and 1.365 and 0.602 V at passive_fast, and slow_cold gave 1.349
+and 0.586 V.
