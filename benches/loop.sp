@@ -84,11 +84,205 @@ XUi2 cbi_b2 cbi_o2 cb_sp cb_sn vcc 0 unit_cell_2
 XRLi2 vcc cbi_o2 0 rppd w=10u l=1.7u
 Rloadi cbi_o2 0 50
 
-* start the replica loops near their operating point
-.nodeset v(cbv_vd1)=1.8 v(cbv_vd2)=1.8 v(cbi_vd1)=1.8 v(cbi_vd2)=1.8
+* Start both copies at the mean of their operating points at tt, slow_cold, fast_hot and fast_cold
+* (each bias_ptat and cell_bias node and the nodes between the blocks). With it Newton alone
+* converges at tt and fast_cold, where the replica nodes alone left it failing at tt and every
+* method failing at fast_cold. The unit cells' inner nodes are left out, because the extracted
+* cells name them otherwise.
+.nodeset v(bpi_cell1)=0.7635
+.nodeset v(bpi_cell2)=0.7635
+.nodeset v(bpi_cmp)=0.9119
+.nodeset v(bpi_conv)=0.7635
+.nodeset v(bpi_dac)=0.7635
+.nodeset v(bpi_det)=0.9119
+.nodeset v(bpi_vref)=1.0506
+.nodeset v(bpv_cell1)=0.7635
+.nodeset v(bpv_cell2)=0.7635
+.nodeset v(bpv_cmp)=0.9119
+.nodeset v(bpv_conv)=0.7635
+.nodeset v(bpv_dac)=0.7635
+.nodeset v(bpv_det)=0.9119
+.nodeset v(bpv_vref)=1.0506
+.nodeset v(cbi_b1)=1.8979
+.nodeset v(cbi_b2)=1.9199
+.nodeset v(cbi_ib1)=0.9648
+.nodeset v(cbi_ib2)=0.9648
+.nodeset v(cbi_o1)=1.9423
+.nodeset v(cbi_o2)=1.1832
+.nodeset v(cbi_rf)=0.0000
+.nodeset v(cbi_vb1)=1.8980
+.nodeset v(cbi_vb2)=1.9244
+.nodeset v(cbi_vd1)=1.8981
+.nodeset v(cbi_vd2)=1.9245
+.nodeset v(cbv_b1)=1.8979
+.nodeset v(cbv_b2)=1.9199
+.nodeset v(cbv_ib1)=0.9648
+.nodeset v(cbv_ib2)=0.9648
+.nodeset v(cbv_o1)=1.9423
+.nodeset v(cbv_o2)=1.1832
+.nodeset v(cbv_rf)=0.0000
+.nodeset v(cbv_vb1)=1.8980
+.nodeset v(cbv_vb2)=1.9244
+.nodeset v(cbv_vd1)=1.8981
+.nodeset v(cbv_vd2)=1.9245
+.nodeset v(xbpi.cf)=1.9975
+.nodeset v(xbpi.cs)=2.2614
+.nodeset v(xbpi.ed)=2.5308
+.nodeset v(xbpi.edb)=0.0000
+.nodeset v(xbpi.g)=1.5358
+.nodeset v(xbpi.k1)=1.9523
+.nodeset v(xbpi.k2)=2.5312
+.nodeset v(xbpi.kick)=0.0000
+.nodeset v(xbpi.kickb)=2.5312
+.nodeset v(xbpi.kickd)=0.0000
+.nodeset v(xbpi.kickdb)=2.5309
+.nodeset v(xbpi.na)=1.2124
+.nodeset v(xbpi.nb)=1.2117
+.nodeset v(xbpi.nb8)=1.1597
+.nodeset v(xbpi.ne)=0.4311
+.nodeset v(xbpi.ng)=0.7633
+.nodeset v(xbpi.nn)=1.0466
+.nodeset v(xbpi.nref)=0.8487
+.nodeset v(xbpi.nx)=1.8099
+.nodeset v(xbpi.od)=1.5667
+.nodeset v(xbpi.p1)=2.0760
+.nodeset v(xbpi.p2)=2.0760
+.nodeset v(xbpi.p3)=2.0760
+.nodeset v(xbpi.p4)=2.0760
+.nodeset v(xbpi.p5)=2.0768
+.nodeset v(xbpi.p6)=2.0768
+.nodeset v(xbpi.pa)=2.0788
+.nodeset v(xbpi.pb)=2.0788
+.nodeset v(xbpi.pd)=2.3865
+.nodeset v(xbpi.pn)=2.0764
+.nodeset v(xbpi.pr)=2.0954
+.nodeset v(xbpi.s1)=0.0000
+.nodeset v(xbpi.s2)=0.0000
+.nodeset v(xbpi.sf)=0.0083
+.nodeset v(xbpi.tail)=0.4098
+.nodeset v(xbpi.vc)=0.9049
+.nodeset v(xbpi.zs)=0.0079
+.nodeset v(xbpv.cf)=1.9975
+.nodeset v(xbpv.cs)=2.2614
+.nodeset v(xbpv.ed)=2.5308
+.nodeset v(xbpv.edb)=0.0000
+.nodeset v(xbpv.g)=1.5358
+.nodeset v(xbpv.k1)=1.9523
+.nodeset v(xbpv.k2)=2.5312
+.nodeset v(xbpv.kick)=0.0000
+.nodeset v(xbpv.kickb)=2.5312
+.nodeset v(xbpv.kickd)=0.0000
+.nodeset v(xbpv.kickdb)=2.5309
+.nodeset v(xbpv.na)=1.2124
+.nodeset v(xbpv.nb)=1.2117
+.nodeset v(xbpv.nb8)=1.1597
+.nodeset v(xbpv.ne)=0.4311
+.nodeset v(xbpv.ng)=0.7633
+.nodeset v(xbpv.nn)=1.0466
+.nodeset v(xbpv.nref)=0.8487
+.nodeset v(xbpv.nx)=1.8099
+.nodeset v(xbpv.od)=1.5667
+.nodeset v(xbpv.p1)=2.0760
+.nodeset v(xbpv.p2)=2.0760
+.nodeset v(xbpv.p3)=2.0760
+.nodeset v(xbpv.p4)=2.0760
+.nodeset v(xbpv.p5)=2.0768
+.nodeset v(xbpv.p6)=2.0768
+.nodeset v(xbpv.pa)=2.0788
+.nodeset v(xbpv.pb)=2.0788
+.nodeset v(xbpv.pd)=2.3865
+.nodeset v(xbpv.pn)=2.0764
+.nodeset v(xbpv.pr)=2.0954
+.nodeset v(xbpv.s1)=0.0000
+.nodeset v(xbpv.s2)=0.0000
+.nodeset v(xbpv.sf)=0.0083
+.nodeset v(xbpv.tail)=0.4098
+.nodeset v(xbpv.vc)=0.9049
+.nodeset v(xbpv.zs)=0.0079
+.nodeset v(xcbi.b1r1)=1.8979
+.nodeset v(xcbi.b1r2)=1.9199
+.nodeset v(xcbi.e1r1)=0.9651
+.nodeset v(xcbi.e1r2)=0.9887
+.nodeset v(xcbi.e2br1)=0.9650
+.nodeset v(xcbi.e2br2)=0.9883
+.nodeset v(xcbi.e2r1)=0.0670
+.nodeset v(xcbi.e2r2)=0.0760
+.nodeset v(xcbi.k1r1)=2.2202
+.nodeset v(xcbi.k1r2)=2.2180
+.nodeset v(xcbi.n1)=0.5750
+.nodeset v(xcbi.n1b)=0.5765
+.nodeset v(xcbi.n2)=0.5750
+.nodeset v(xcbi.n2b)=0.5765
+.nodeset v(xcbi.pd1)=0.9736
+.nodeset v(xcbi.pd2)=0.9942
+.nodeset v(xcbi.s1)=1.0388
+.nodeset v(xcbi.s2)=1.0148
+.nodeset v(xcbi.t1)=0.5172
+.nodeset v(xcbi.t2)=0.5173
+.nodeset v(xcbi.vcm1)=1.9368
+.nodeset v(xcbi.vcm2)=1.9271
+.nodeset v(xcbi.xr1)=1.9215
+.nodeset v(xcbi.xr2)=1.9215
+.nodeset v(xcbi.xs1)=1.8517
+.nodeset v(xcbi.xs2)=1.8519
+.nodeset v(xcbi.y1)=1.6413
+.nodeset v(xcbi.y2)=1.6394
+.nodeset v(xcbi.yd1)=0.8920
+.nodeset v(xcbi.yd2)=0.8920
+.nodeset v(xcbi.z1)=1.6413
+.nodeset v(xcbi.z2)=1.6394
+.nodeset v(xcbv.b1r1)=1.8979
+.nodeset v(xcbv.b1r2)=1.9199
+.nodeset v(xcbv.e1r1)=0.9651
+.nodeset v(xcbv.e1r2)=0.9887
+.nodeset v(xcbv.e2br1)=0.9650
+.nodeset v(xcbv.e2br2)=0.9883
+.nodeset v(xcbv.e2r1)=0.0670
+.nodeset v(xcbv.e2r2)=0.0760
+.nodeset v(xcbv.k1r1)=2.2202
+.nodeset v(xcbv.k1r2)=2.2180
+.nodeset v(xcbv.n1)=0.5750
+.nodeset v(xcbv.n1b)=0.5765
+.nodeset v(xcbv.n2)=0.5750
+.nodeset v(xcbv.n2b)=0.5765
+.nodeset v(xcbv.pd1)=0.9736
+.nodeset v(xcbv.pd2)=0.9942
+.nodeset v(xcbv.s1)=1.0388
+.nodeset v(xcbv.s2)=1.0148
+.nodeset v(xcbv.t1)=0.5172
+.nodeset v(xcbv.t2)=0.5173
+.nodeset v(xcbv.vcm1)=1.9368
+.nodeset v(xcbv.vcm2)=1.9271
+.nodeset v(xcbv.xr1)=1.9215
+.nodeset v(xcbv.xr2)=1.9215
+.nodeset v(xcbv.xs1)=1.8517
+.nodeset v(xcbv.xs2)=1.8519
+.nodeset v(xcbv.y1)=1.6413
+.nodeset v(xcbv.y2)=1.6394
+.nodeset v(xcbv.yd1)=0.8920
+.nodeset v(xcbv.yd2)=0.8920
+.nodeset v(xcbv.z1)=1.6413
+.nodeset v(xcbv.z2)=1.6394
+.nodeset v(xqbpi1.s1)=0.0000
+.nodeset v(xqbpi1.t)=0.0000
+.nodeset v(xqbpi2.s1)=0.0000
+.nodeset v(xqbpi2.t)=0.0000
+.nodeset v(xqbpi3.s1)=0.0000
+.nodeset v(xqbpi3.t)=0.0000
+.nodeset v(xqbpi4.s1)=0.0000
+.nodeset v(xqbpi4.t)=0.0000
+.nodeset v(xqbpv1.s1)=0.0000
+.nodeset v(xqbpv1.t)=0.0000
+.nodeset v(xqbpv2.s1)=0.0000
+.nodeset v(xqbpv2.t)=0.0000
+.nodeset v(xqbpv3.s1)=0.0000
+.nodeset v(xqbpv3.t)=0.0000
+.nodeset v(xqbpv4.s1)=0.0000
+.nodeset v(xqbpv4.t)=0.0000
 
-* A larger gmin and a 1 Gohm shunt on every node let ngspice find the operating point at every
-* corner with the unit cells as loads. With 10 Gohm the tt point failed in the PTAT core's Q1.
+* A larger gmin and a 1 Gohm shunt on every node let source stepping converge at slow_cold, fast_hot
+* and slow_hot, where Newton from the nodeset does not, and where without them every method failed
+* at slow_cold (ngspice's own sequence, transient included).
 .option gmin=1e-10 rshunt=1e9
 
 .control
