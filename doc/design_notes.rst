@@ -1776,3 +1776,63 @@ The detector's figures are from cal high, where it conducts. Before these change
 gave no figure at slow_hot, 1.349 and 0.523 V at fast_cold, 1.385 and 0.400 V at fast_hot_low,
 1.329 and 0.607 V at passive_slow and 1.365 and 0.602 V at passive_fast, and slow_cold gave 1.349
 and 0.586 V.
+
+Loop bench operating point at the crossings
+   The loop bench found no operating point at fast_cold with any method. Its only start was a
+   nodeset of 1.8 V on the four replica outputs. It now sets every node of both bias_ptat copies
+   and both cell_bias copies, and the nodes between the blocks, to the mean of their operating
+   points at tt, slow_cold, fast_hot and fast_cold. The unit cells' inner nodes, the thermal nodes
+   of the resistors and the series nodes of the MIM capacitors are left free. Newton alone then
+   converges at tt, fast_cold, fast_hot_low, passive_slow and passive_fast, and source stepping
+   with the aids at slow_cold, fast_hot and slow_hot. Each corner's own operating point as the
+   nodeset gave Newton alone without the aids at every corner tried (tt, slow_cold, fast_hot,
+   fast_cold), but no single set did. Without the aids the tt set failed at the other three, the
+   mean failed at slow_hot, and the mean over five corners (slow_hot added) failed at fast_hot.
+   The deck therefore keeps its 1e-10 gmin and 1 Gohm shunt. Without them the margins moved by at
+   most 0.04 degrees where both converged (74.97 and 60.24 degrees at fast_cold against 74.93 and
+   60.24). A plain deck cannot count its later methods, because a failed try prints an Error line,
+   and ngspice's own gmin and source stepping print only notes in the log.
+
+.. list-table:: Loop bench: bias_loop and cell_bias_loop margins (degrees), and how the operating point converged
+   :header-rows: 1
+
+   * - corner
+     - before
+     - after
+     - method after
+   * - tt
+     - 78.33, 61.28
+     - 78.33, 61.28
+     - Newton
+   * - slow_cold
+     - 81.21, 63.74
+     - 81.21, 63.74
+     - source stepping
+   * - fast_hot
+     - 77.22, 57.61
+     - 77.22, 57.61
+     - source stepping
+   * - slow_hot
+     - 87.7, 60.4
+     - 87.65, 60.44
+     - source stepping
+   * - fast_cold
+     - no operating point
+     - 74.93, 60.24
+     - Newton
+   * - fast_hot_low
+     - 82.7, 56.2
+     - 82.66, 56.22
+     - Newton
+   * - passive_slow
+     - 77.8, 67.4
+     - 77.76, 67.42
+     - Newton
+   * - passive_fast
+     - 79.5, 56.1
+     - 79.54, 56.09
+     - Newton
+
+The rows at tt, slow_cold and fast_hot are from ``signoff sim signoff/almgain.toml loop --corner C``
+and the crossings from ``benches/blocks.toml``. The before column of the crossings is the table in
+Crossings above, and of tt, slow_cold and fast_hot the same command on the tree before this work.
