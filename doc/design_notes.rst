@@ -1836,3 +1836,50 @@ Loop bench operating point at the crossings
 The rows at tt, slow_cold and fast_hot are from ``signoff sim signoff/almgain.toml loop --corner C``
 and the crossings from ``benches/blocks.toml``. The before column of the crossings is the table in
 Crossings above, and of tt, slow_cold and fast_hot the same command on the tree before this work.
+
+Flatness at fast_cold
+   The ac bench at fast_cold (``signoff sim benches/blocks.toml ac --corner fast_cold``,
+   schematic cells, 0 of 27 states at a later method) gives 1.63 dB of flatness against the
+   1.5 dB row. |S21| rises steadily above 4 GHz at every code, to +0.72 dB at 8 GHz and +1.63 dB
+   at 12 GHz at vctrl 0 V, and sits 0.1 dB under its 4 GHz value at 2 GHz, so the whole excess is
+   the peaking of the loads with the fast transistors and small capacitors of that crossing. At
+   slow_cold (``signoff sim signoff/almgain.toml ac --corner slow_cold``, extracted cells) the same
+   curve droops to -1.14 dB at 12 GHz and rises to +0.13 dB at 2 GHz (flatness 1.14 dB). The two
+   ends of the 12 GHz gain are 2.77 dB apart, so a peaking that sets 12 GHz about 0.25 dB lower
+   than today (a smaller L1) would put both near 1.39 dB, inside the row with about 0.1 dB to
+   spare. L1 sits in ``circuits/almgain.spice`` and was not changed here. A wider margin needs a
+   peaking whose height follows the transistors less, for example a damping resistor in series
+   with each peaking inductor.
+
+.. list-table:: ac bench at the crossings (benches/blocks.toml, schematic cells)
+   :header-rows: 1
+
+   * - crossing
+     - flatness (dB)
+     - gain_range at 8 GHz (dB)
+     - input_rl (dB)
+     - later methods
+   * - slow_hot
+     - 0.770
+     - 30.5
+     - 11.88
+     - 27 of 27, each by the second plain-Newton try
+   * - fast_cold
+     - 1.635
+     - 43.8
+     - 9.73
+     - 0 of 27
+   * - fast_hot_low
+     - 1.490
+     - 39.4
+     - 9.81
+     - 0 of 27
+   * - passive_slow
+     - 0.114
+     - 46.5
+     - 11.87
+     - 0 of 27
+
+slow_hot, fast_hot_low and passive_slow were run here for the first time. fast_hot_low meets the
+flatness row by 0.01 dB, with the same rising |S21| as fast_cold. passive_fast was not rerun (1.23
+dB in the Crossings table above).
