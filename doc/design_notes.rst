@@ -1883,3 +1883,10 @@ Flatness at fast_cold
 slow_hot, fast_hot_low and passive_slow were run here for the first time. fast_hot_low meets the
 flatness row by 0.01 dB, with the same rising |S21| as fast_cold. passive_fast was not rerun (1.23
 dB in the Crossings table above).
+
+On the committed tree the headroom rows of ``signoff/almgain.toml`` (extracted unit cells) give
+1.345 and 0.591 V at tt (detector cascode, 0.610 V in cell 1 before), 1.325 and 0.562 V at
+slow_cold and 1.424 and 0.513 V at fast_hot, with 0, 0 and 1 of 19 states at a later method (the
+power-down state at fast_hot, as before). The supply bench at fast_hot (``signoff sim
+signoff/almgain.toml supply --corner fast_hot``) gives idd_off 2.050 uA, as before, because no
+power-down path was changed, and 42.09 mA enabled (idd_on is judged at tt, which was not rerun).
