@@ -161,7 +161,7 @@ def main():
     states = headroom_states()
     report = []
     try:
-        settled = []
+        settled, short_steps = [], []
         for group in headroom_groups():
             name = f"settle_code{group[0][0]}_cal_{'high' if group[0][2] else 'low'}"
             run_folder = os.path.join(folder, name)
@@ -169,7 +169,7 @@ def main():
             settle.write_spiceinit(run_folder, root)
             print(f"headroom: waking the core and stepping through {len(group)} states in {name}", file=sys.stderr)
             try:
-                settled += settle.settle(run_folder, root, header, netlist, group)
+                settled += settle.settle(run_folder, root, header, netlist, group, short_steps=short_steps)
             except RuntimeError as error:
                 raise RuntimeError(f"{name}: {error}") from error
         with open(os.path.join(root, "benches", "headroom.sp")) as handle:
@@ -182,8 +182,9 @@ def main():
         highest, lowest, methods = None, None, []
         for index, (state, nodes) in enumerate(zip(states, settled)):
             name = f"state{index}"
-            with open(os.path.join(folder, f"nodeset_{name}.inc"), "w") as handle:
-                handle.write(settle.nodeset_lines(nodes, devices))
+            def write_nodeset(cascode, name=name, nodes=nodes):
+                with open(os.path.join(folder, f"nodeset_{name}.inc"), "w") as handle:
+                    handle.write(settle.nodeset_lines(nodes, devices, cascode))
 
             def deck_for(options, control, name=name, state=state):
                 return template.format(header=header, netlist=netlist, stdcells=stdcells, nodeset=f"nodeset_{name}.inc",
@@ -191,7 +192,7 @@ def main():
                                        op_options=options, op_control=control,
                                        commands=commands.format(raw=f"{name}.raw"))
 
-            log, method = settle.run_operating_point(folder, name, deck_for)
+            log, method = settle.run_operating_point(folder, name, deck_for, write_nodeset)
             methods.append(method)
             voltages = settle.read_last_point(os.path.join(folder, f"{name}.raw"))
             high, low = extremes(devices, read_currents(log), voltages, state)
@@ -204,6 +205,7 @@ def main():
                 highest = (high[0], high[1], describe(state))
             if low is not None and (lowest is None or low[0] < lowest[0]):
                 lowest = (low[0], low[1], describe(state))
+        print(settle.short_step_line("headroom", short_steps, len(headroom_groups())), file=sys.stderr)
         print(settle.later_methods_line("headroom", methods), file=sys.stderr)
         children = os.times()
         print(f"headroom: ngspice used {children.children_user + children.children_system:.0f} s of CPU", file=sys.stderr)

@@ -9,19 +9,21 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # A transient operating point is no operating point, so its start counts as a failure.
 FAILED = r"^Error|simulation\(s\) aborted|Transient op started|Transient op failed|failed!"
-# Operating-point methods tried in turn: option card, then the control line before the analysis.
-# optran sets first Newton, gmin stepping and source stepping, and its zero times switch the
-# transient fallback off. The first method is plain Newton from the settled state with no aid. The
-# later ones carry the shunts and the larger gmin that the circuit needed before every node had a DC
-# path, and each bench counts the states that reach them.
+# Operating-point methods tried in turn: option card, control line before the analysis, and whether
+# the nodeset frees the collector of each cut-off cascode in place of its emitter. optran sets
+# first Newton, gmin stepping and source stepping, and its zero times switch the transient fallback
+# off. The first two methods are plain Newton from the settled state with no aid. The later ones
+# carry the shunts and the larger gmin that the circuit needed before every node had a DC path, and
+# each bench counts the states that reach any method after the first.
 OP_METHODS = (
-    ("gmin=1e-12", "optran 1 0 0 0 0 0"),
-    ("gmin=1e-10 rshunt=1e10", "optran 1 0 1 0 0 0"),
-    ("gmin=1e-10 rshunt=1e10", "optran 0 1 0 0 0 0"),
-    ("gmin=1e-10 rshunt=1e10 gminsteps=20 noopiter", ""),
-    ("gmin=1e-11 rshunt=1e10", "optran 1 0 1 0 0 0"),
-    ("gmin=1e-9 rshunt=1e10", "optran 1 0 1 0 0 0"),
-    ("gmin=1e-10 rshunt=1e9 itl1=1000 reltol=1e-3", "optran 1 0 1 0 0 0"),
+    ("gmin=1e-12", "optran 1 0 0 0 0 0", False),
+    ("gmin=1e-12", "optran 1 0 0 0 0 0", True),
+    ("gmin=1e-10 rshunt=1e10", "optran 1 0 1 0 0 0", False),
+    ("gmin=1e-10 rshunt=1e10", "optran 0 1 0 0 0 0", False),
+    ("gmin=1e-10 rshunt=1e10 gminsteps=20 noopiter", "", False),
+    ("gmin=1e-11 rshunt=1e10", "optran 1 0 1 0 0 0", False),
+    ("gmin=1e-9 rshunt=1e10", "optran 1 0 1 0 0 0", False),
+    ("gmin=1e-10 rshunt=1e9 itl1=1000 reltol=1e-3", "optran 1 0 1 0 0 0", False),
 )
 # A nodeset holds its node fixed until every device has converged. The series node of a MIM
 # capacitor, the thermal and substrate nodes inside a kit device and one terminal of each cut-off
@@ -31,6 +33,7 @@ OP_METHODS = (
 DEVICE_PINS = ("1", "dt")
 HBT_PINS = ("s1", "t")
 CUTOFF_VBE = 0.3
+SUPPLY_NODES = ("vcc", "vddd", "0")
 WAKE_NS = 900
 STEP_NS = 80
 EDGE_NS = 4
@@ -40,8 +43,13 @@ CODE_STEP_NS = 300
 CODE_OFF_NS = 100
 BIT_STAGGER_NS = 8
 PRINT_NS = 5
-# The settle transient only hands its end over, so its step may grow to the print step.
+# The settle transient only hands its end over, so its step may grow to the print step. At the
+# crossing slow_hot the wake stopped with "timestep too small" in the PTAT core's Q1 as the
+# reference sink ramped in, with 5 ns at some codes and with 1 ns at others, and 0.2 ns ran through.
+# A run that stops so is repeated with the shorter steps in turn and counted.
 MAX_STEP_NS = 5
+RETRY_STEPS_NS = (1, 0.2)
+STEP_FAILED = "Timestep too small"
 
 
 def stdcell_netlist():
@@ -94,25 +102,41 @@ def node_name(name):
     return name[2:-1] if name.startswith("v(") and name.endswith(")") else name
 
 
-def free_nodes(voltages, devices):
+def free_nodes(voltages, devices, cascode_collectors=False):
     """The emitter of every HBT that is cut off in these voltages, or its base and collector where
-    the emitter is gnd, so that no cut-off device has every terminal held."""
+    the emitter is gnd, so that no cut-off device has every terminal held.
+
+    With cascode_collectors, a cut-off cascode, whose emitter is the collector of another cut-off
+    device, has its collector freed in place of the emitter. Either choice can leave Newton
+    swinging between two points on the node between the two devices when every junction sits at
+    zero bias: the powered-down detector's cascode node did so at 85 C with the emitter free
+    (0.095 V and -0.004 V), and its load node did so at 27 C with the collector free.
+    """
     values = {node_name(name): value for name, value in voltages.items()}
     values["0"] = 0.0
-    free = set()
+    cutoff = {}
     for device, (collector, base, emitter) in devices.items():
         if base not in values or emitter not in values:
             raise ValueError(f"{device}: no settled voltage at its base or emitter")
         if values[base] - values[emitter] < CUTOFF_VBE:
-            free.update((emitter,) if emitter != "0" else (base, collector))
+            cutoff[device] = (collector, base, emitter)
+    collectors = {collector for collector, _, _ in cutoff.values()}
+    free = set()
+    for collector, base, emitter in cutoff.values():
+        if emitter == "0":
+            free.update((base, collector))
+        elif cascode_collectors and emitter in collectors and collector not in SUPPLY_NODES:
+            free.add(collector)
+        else:
+            free.add(emitter)
     free.discard("0")
     return free
 
 
-def nodeset_lines(voltages, devices=None):
+def nodeset_lines(voltages, devices=None, cascode_collectors=False):
     """A .nodeset card for every circuit node, skipping currents, time, the nodes inside kit devices
     and, with the HBTs given, the terminals of each one that is cut off."""
-    free = free_nodes(voltages, devices) if devices else set()
+    free = free_nodes(voltages, devices, cascode_collectors) if devices else set()
     for device in devices or {}:
         instance = device[2:].rsplit(".", 1)[0]
         free.update(f"{instance}.{pin}" for pin in HBT_PINS)
@@ -233,27 +257,58 @@ def read_points(path, times_ns):
     return points
 
 
-def settle(folder, root, header, netlist, states, log="settle.log"):
-    """Run the settle deck through every state and return each state's node voltages."""
+def settle_deck(root, header, netlist, states, max_step_ns):
+    """The settle deck that steps through the states with one largest step."""
     times = sample_times_ns(states)
     with open(os.path.join(root, "benches", "settle_core.sp")) as handle:
         template = handle.read()
-    deck = template.format(header=header, netlist=netlist, stdcells=stdcell_netlist(), print_ns=PRINT_NS,
-                           start_ns=times[0] - 2 * PRINT_NS, stop_ns=times[-1], max_step_ns=MAX_STEP_NS,
+    return template.format(header=header, netlist=netlist, stdcells=stdcell_netlist(), print_ns=PRINT_NS,
+                           start_ns=times[0] - 2 * PRINT_NS, stop_ns=times[-1], max_step_ns=max_step_ns,
                            **state_sources(states))
-    with open(os.path.join(folder, "settle.sp"), "w") as handle:
-        handle.write(deck)
-    run_ngspice(folder, "settle.sp", log)
-    return read_points(os.path.join(folder, "settle.raw"), times)
 
 
-def run_operating_point(folder, name, deck_for):
+def settle(folder, root, header, netlist, states, log="settle.log", short_steps=None):
+    """Run the settle deck through every state and return each state's node voltages.
+
+    A run that stops with a timestep too small is run again with each shorter step in turn, and
+    its log is kept beside; short_steps, a list, gets the log's name and the step for the count.
+    """
+    steps = (MAX_STEP_NS,) + RETRY_STEPS_NS
+    for max_step_ns in steps:
+        with open(os.path.join(folder, "settle.sp"), "w") as handle:
+            handle.write(settle_deck(root, header, netlist, states, max_step_ns))
+        try:
+            run_ngspice(folder, "settle.sp", log)
+            break
+        except RuntimeError:
+            with open(os.path.join(folder, log)) as handle:
+                stalled = STEP_FAILED.lower() in handle.read().lower()
+            if max_step_ns == steps[-1] or not stalled:
+                raise
+            os.replace(os.path.join(folder, log), os.path.join(folder, f"{log}.step{max_step_ns:g}ns"))
+    if short_steps is not None and max_step_ns != MAX_STEP_NS:
+        short_steps.append((os.path.join(os.path.basename(folder), log), max_step_ns))
+    return read_points(os.path.join(folder, "settle.raw"), sample_times_ns(states))
+
+
+def short_step_line(bench, short_steps, runs):
+    """The count of settle runs that needed a shorter step, with the step of each."""
+    line = f"{bench}: {len(short_steps)} of {runs} settle runs needed a step under {MAX_STEP_NS} ns"
+    if short_steps:
+        line += " (" + ", ".join(f"{log} {step:g} ns" for log, step in short_steps) + ")"
+    return line
+
+
+def run_operating_point(folder, name, deck_for, write_nodeset=None):
     """Run one state's deck with each operating-point method in turn until one converges.
 
     Every state starts with the first method, so that the number of the method that converged
-    tells how far the circuit is from a plain Newton operating point.
+    tells how far the circuit is from a plain Newton operating point. write_nodeset, given the
+    method's cascode choice, writes the nodeset file that the deck includes.
     """
-    for index, (options, control) in enumerate(OP_METHODS):
+    for index, (options, control, cascode) in enumerate(OP_METHODS):
+        if write_nodeset is not None:
+            write_nodeset(cascode)
         with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
             handle.write(deck_for(options, control))
         try:

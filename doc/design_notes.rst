@@ -1701,3 +1701,264 @@ search itself (3.7 Newton iterations a point, three quarters of it in the device
 only a shorter search or fewer devices in the whole-circuit decks would cut further. The time
 limits in ``signoff/almgain.toml`` are four times the longest runs here: 75 minutes for a cal
 sample and 95 minutes for the wake bench.
+
+Operating points at the crossings
+---------------------------------
+
+This section covers the headroom bench at the crossings of ``benches/blocks.toml`` after the
+operating-point paths above, and what was changed so that it gives a figure at every one of them.
+Every figure is from the schematic (``signoff sim benches/blocks.toml headroom --corner C``) unless
+the entry names ``signoff/almgain.toml``, whose headroom rows run on the extracted unit cells.
+
+Powered-down detector at 85 C
+   At slow_hot no cal-low state found an operating point with any of the seven methods. The nodes
+   that swung were not short of a DC path. Every node of the powered-down detector has one and
+   sits within a few uV of gnd, with every junction at zero bias. The swing came from the nodeset
+   that the settle transient hands over. The input units and the cascodes above them are both cut
+   off there, so the nodeset freed the emitter of each, and the cascode node casc_n_a, which is
+   both the input units' collector and the cascode's emitter, then swung between 0.095 V and
+   -0.004 V at every iteration (an operating point from the settled state at code 0, vctrl 0 V,
+   slow_hot). A wider switch on that node only scaled the swing (0.022 V with 4 um), and a switch
+   on tail_a and tail_b or on vcas, or 1 Mohm from casc to tail, did not stop it. Freeing the
+   cascode's collector in place of its emitter converged by plain Newton at once. At tt the same
+   choice fails the other way (the load node out_n_a then swings by 66 uV), so neither rule holds
+   everywhere. The benches therefore try plain Newton twice before any aid: first with the emitter
+   of every cut-off device free, then with the collector of every cut-off cascode free. The second
+   try counts as a later method. No circuit path was added, so the disabled current does not move.
+
+Settle transient at slow_hot
+   The settle transient that starts each headroom and ac run stopped with "timestep too small" in
+   the PTAT core's Q1 about 27 ns after en, as the reference sink ramps in and vref falls from
+   1.55 V to 1.07 V. It happened with the 5 ns largest step at code 31 with cal high, and with
+   5 ns and 1 ns at code 16 with cal low, and 0.2 ns ran through (90 s against 31 s for 1 ns). The
+   waveform is smooth at 0.1 ns, so this is a step-control failure and not an oscillation. A
+   settle run that stops so is repeated with 1 ns and then 0.2 ns, and each bench prints how many
+   of its settle runs needed a shorter step. Which runs need it changes from one netlist to the
+   next (two of six at slow_hot before the detector changes below, none after, one at
+   fast_hot_low).
+
+Detector sink units
+   With cal high at fast_hot_low, the sink units at the foot of the detector's reference string
+   had 0.400 V from collector to emitter, and 0.404 V at slow_hot. The string's drop is PTAT and
+   the supply is lowest there. XRfoot, between vr and the sinks, was shortened from 14.8 to 11.2
+   um. That raises the sinks' collectors by about 0.15 V at 85 C and about 0.1 V at -40 C, and
+   leaves vr, vcas and the sink current as they were. At fast_cold the sinks now see 1.444 V, the
+   highest Vce of that crossing.
+
+Detector input units
+   With the sinks mended, the lowest Vce at fast_hot_low was 0.478 V in the input units of both
+   preamplifiers (0.462 V at slow_hot). Their Vce is vcas less the cascode's Vbe less tail, and
+   vcas hangs a PTAT drop below vsw. XRdrop was shortened from 15 to 13 um and XRdrop_r lengthened
+   from 10 to 12 um, which raises vcas by about 0.09 V at 85 C and leaves vr in place. This trades
+   against the cascodes, whose Vce is the Rdrop drop less the load drop plus Vbe and does not
+   depend on the supply, and which are tightest at -40 C. At fast_cold the cascodes now see
+   0.470 V (0.523 V before), under headroom_min. No split of the string meets both ends: the
+   input units need vcas to rise at 85 C relative to vsw, where the PTAT drop makes it fall. A
+   vcas taken a fixed level above vb, so that it follows the input pair's Vbe instead of vsw,
+   would give both devices about 0.55 V or more at every crossing, but it also moves vr and the
+   rectifiers and was not built.
+
+The detector bench at tt (``signoff sim benches/blocks.toml detector --corner tt``, schematic)
+gave these figures before and after the two string changes. The trip moved by 0.0007 dB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - XRfoot 11.2 um
+     - and XRdrop 13 um, XRdrop_r 12 um
+   * - trip_db, trip_30_db (dB)
+     - 9.43695, 9.44008
+     - 9.43695, 9.44008
+     - 9.43765, 9.44078
+   * - trip_det_db (dB)
+     - 9.43226
+     - 9.43226
+     - 9.43296
+   * - slope_mv_db
+     - 18.8213
+     - 18.8213
+     - 18.8445
+   * - det_cm (V)
+     - 1.01395
+     - 1.01388
+     - 1.01577
+   * - idet_ma
+     - 3.89223
+     - 3.89223
+     - 3.89251
+   * - wake_err_db
+     - -0.00650
+     - -0.00650
+     - -0.00635
+   * - settle_ns, settle_b_ns
+     - 6.0936, 12.5876
+     - 6.0934, 12.5869
+     - 6.1057, 12.5853
+   * - decision_errors
+     - 2
+     - 2
+     - 2
+
+The bench reports two decision errors at tt in all three runs. They are the steps at 9.43 and
+9.4 dB, which lie under the trip of 9.437 dB since the trip was moved 0.20 dB up, while
+``benches/detector.sp`` still expects every step above 9.23 dB to trip.
+
+.. list-table:: Headroom bench after these changes: highest Vce, lowest conducting Vce (V), states that needed a later method, and the detector's lowest devices
+   :header-rows: 1
+
+   * - corner
+     - highest
+     - lowest conducting
+     - later methods
+     - detector input, cascode, sink units
+   * - slow_hot
+     - 1.379
+     - 0.508 (bias_ptat XQf)
+     - 10 of 19 (cal low and power-down)
+     - 0.547, 0.709, 0.555
+   * - fast_cold
+     - 1.444 (sink units)
+     - 0.470 (detector cascode)
+     - 0 of 19
+     - 0.865, 0.470, 1.444
+   * - fast_hot_low
+     - 1.382
+     - 0.548 (cell 1 Q3)
+     - 1 of 19 (power-down)
+     - 0.562, 0.660, 0.550
+   * - passive_slow
+     - 1.328
+     - 0.567 (detector cascode)
+     - 0 of 19
+     - 0.721, 0.567, 0.978
+   * - passive_fast
+     - 1.363
+     - 0.614 (cell 1 Q3)
+     - 0 of 19
+     - 0.674, 0.626, 0.960
+   * - slow_cold, extracted cells
+     - 1.325
+     - 0.562 (detector cascode)
+     - 0 of 19
+     - 0.640, 0.562, 1.191
+
+The detector's figures are from cal high, where it conducts. Before these changes the crossings
+gave no figure at slow_hot, 1.349 and 0.523 V at fast_cold, 1.385 and 0.400 V at fast_hot_low,
+1.329 and 0.607 V at passive_slow and 1.365 and 0.602 V at passive_fast, and slow_cold gave 1.349
+and 0.586 V.
+
+Loop bench operating point at the crossings
+   The loop bench found no operating point at fast_cold with any method. Its only start was a
+   nodeset of 1.8 V on the four replica outputs. It now sets every node of both bias_ptat copies
+   and both cell_bias copies, and the nodes between the blocks, to the mean of their operating
+   points at tt, slow_cold, fast_hot and fast_cold. The unit cells' inner nodes, the thermal nodes
+   of the resistors and the series nodes of the MIM capacitors are left free. Newton alone then
+   converges at tt, fast_cold, fast_hot_low, passive_slow and passive_fast, and source stepping
+   with the aids at slow_cold, fast_hot and slow_hot. Each corner's own operating point as the
+   nodeset gave Newton alone without the aids at every corner tried (tt, slow_cold, fast_hot,
+   fast_cold), but no single set did. Without the aids the tt set failed at the other three, the
+   mean failed at slow_hot, and the mean over five corners (slow_hot added) failed at fast_hot.
+   The deck therefore keeps its 1e-10 gmin and 1 Gohm shunt. Without them the margins moved by at
+   most 0.04 degrees where both converged (74.97 and 60.24 degrees at fast_cold against 74.93 and
+   60.24). A plain deck cannot count its later methods, because a failed try prints an Error line,
+   and ngspice's own gmin and source stepping print only notes in the log.
+
+.. list-table:: Loop bench: bias_loop and cell_bias_loop margins (degrees), and how the operating point converged
+   :header-rows: 1
+
+   * - corner
+     - before
+     - after
+     - method after
+   * - tt
+     - 78.33, 61.28
+     - 78.33, 61.28
+     - Newton
+   * - slow_cold
+     - 81.21, 63.74
+     - 81.21, 63.74
+     - source stepping
+   * - fast_hot
+     - 77.22, 57.61
+     - 77.22, 57.61
+     - source stepping
+   * - slow_hot
+     - 87.7, 60.4
+     - 87.65, 60.44
+     - source stepping
+   * - fast_cold
+     - no operating point
+     - 74.93, 60.24
+     - Newton
+   * - fast_hot_low
+     - 82.7, 56.2
+     - 82.66, 56.22
+     - Newton
+   * - passive_slow
+     - 77.8, 67.4
+     - 77.76, 67.42
+     - Newton
+   * - passive_fast
+     - 79.5, 56.1
+     - 79.54, 56.09
+     - Newton
+
+The rows at tt, slow_cold and fast_hot are from ``signoff sim signoff/almgain.toml loop --corner C``
+and the crossings from ``benches/blocks.toml``. The before column of the crossings is the table in
+Crossings above, and of tt, slow_cold and fast_hot the same command on the tree before this work.
+
+Flatness at fast_cold
+   The ac bench at fast_cold (``signoff sim benches/blocks.toml ac --corner fast_cold``,
+   schematic cells, 0 of 27 states at a later method) gives 1.63 dB of flatness against the
+   1.5 dB row. |S21| rises steadily above 4 GHz at every code, to +0.72 dB at 8 GHz and +1.63 dB
+   at 12 GHz at vctrl 0 V, and sits 0.1 dB under its 4 GHz value at 2 GHz, so the whole excess is
+   the peaking of the loads with the fast transistors and small capacitors of that crossing. At
+   slow_cold (``signoff sim signoff/almgain.toml ac --corner slow_cold``, extracted cells) the same
+   curve droops to -1.14 dB at 12 GHz and rises to +0.13 dB at 2 GHz (flatness 1.14 dB). The two
+   ends of the 12 GHz gain are 2.77 dB apart, so a peaking that sets 12 GHz about 0.25 dB lower
+   than today (a smaller L1) would put both near 1.39 dB, inside the row with about 0.1 dB to
+   spare. L1 sits in ``circuits/almgain.spice`` and was not changed here. A wider margin needs a
+   peaking whose height follows the transistors less, for example a damping resistor in series
+   with each peaking inductor.
+
+.. list-table:: ac bench at the crossings (benches/blocks.toml, schematic cells)
+   :header-rows: 1
+
+   * - crossing
+     - flatness (dB)
+     - gain_range at 8 GHz (dB)
+     - input_rl (dB)
+     - later methods
+   * - slow_hot
+     - 0.770
+     - 30.5
+     - 11.88
+     - 27 of 27, each by the second plain-Newton try
+   * - fast_cold
+     - 1.635
+     - 43.8
+     - 9.73
+     - 0 of 27
+   * - fast_hot_low
+     - 1.490
+     - 39.4
+     - 9.81
+     - 0 of 27
+   * - passive_slow
+     - 0.114
+     - 46.5
+     - 11.87
+     - 0 of 27
+
+slow_hot, fast_hot_low and passive_slow were run here for the first time. fast_hot_low meets the
+flatness row by 0.01 dB, with the same rising |S21| as fast_cold. passive_fast was not rerun (1.23
+dB in the Crossings table above).
+
+On the committed tree the headroom rows of ``signoff/almgain.toml`` (extracted unit cells) give
+1.345 and 0.591 V at tt (detector cascode, 0.610 V in cell 1 before), 1.325 and 0.562 V at
+slow_cold and 1.424 and 0.513 V at fast_hot, with 0, 0 and 1 of 19 states at a later method (the
+power-down state at fast_hot, as before). The supply bench at fast_hot (``signoff sim
+signoff/almgain.toml supply --corner fast_hot``) gives idd_off 2.050 uA, as before, because no
+power-down path was changed, and 42.09 mA enabled (idd_on is judged at tt, which was not rerun).
