@@ -42,7 +42,7 @@ Rterm rf_in 0 50
 
 * Amplifier output, Thevenin 25 ohm into 50 ohm
 * Gain in dB on node gain: 11 through the wake, then one step a cycle after each rising edge.
-* The steps straddle 9.23 dB, where the taps (0.16 dB above 9 dB) and the gain scale of this bench put the trip.
+* The steps straddle 9.33 dB, where the taps (0.26 dB above 9 dB) and the gain scale of this bench put the trip.
 Vseq gain_seq 0 PWL(0 11.1 175.1n 11.1 175.3n 7.1 200.1n 7.1 200.3n 8.1 225.1n 8.1 225.3n 8.73
 + 250.1n 8.73 250.3n 9.06 275.1n 9.06 275.3n 9.43 300.1n 9.43 300.3n 9.73
 + 325.1n 9.73 325.3n 9.4 350.1n 9.4 350.3n 10.1 375.1n 10.1 375.3n 11.1)
@@ -61,7 +61,7 @@ set num_threads=1
 save v(det_a) v(det_b) v(cmp) i(VDET) i(VDDD)
 setplot const
 let bad = 0
-let trip_est = 9.23
+let trip_est = 9.33
 let trip_20 = -1
 let trip_30 = -1
 let level = 0
@@ -109,7 +109,7 @@ foreach name 7p1 8p1 8p73 9p06 9p43 9p73 9p4 10p1 11p1
   end
   let decision = c gt 0.6
   echo "cmp_$name = $&decision"
-  let expected = gains[k] gt 9.23
+  let expected = gains[k] gt 9.33
   if decision ne expected
     let errors = errors + 1
   end
@@ -150,11 +150,11 @@ if levels_ok & slope gt 0 & slope_b gt 0
   echo "det_cm = $&det_cm"
   echo "trip_det_db = $&trip_est"
 else
-  let trip_est = 9.23
+  let trip_est = 9.33
   let bad = bad + 1
 end
 if bad gt 0
-  let trip_est = 9.23
+  let trip_est = 9.33
 end
 
 * Wake from a cold detector, 150 ns after cal
