@@ -1295,9 +1295,13 @@ Trip moved 0.10 dB up (cal_gain, attempt 7)
    schematic cells) then gave 8.69, 8.63, 8.92, 8.70, 8.88 and 8.38 dB with codes 6, 5, 7, 4, 8
    and 7: samples 1 to 5 kept their codes and moved by 0.003 dB, and sample 6 moved from code 6
    (8.09 dB, same logic and 37.32/13) to code 7. A trim step is 0.28 dB at fast_hot, so a tap
-   move shifts the mean by its own size only over many samples, one code at a time. The
-   calibrated gain of the CI run of the final commit is in README. The fit of both ends at three
-   sigma with room to spare waits for the offset phase (pending, calibration_centring).
+   move shifts the mean by its own size only over many samples, one code at a time. The whole
+   CI run of b1566da (extracted cells, these taps and the crossings' detector string) gave means
+   of 9.11, 9.46 and 8.69 dB with sigma 0.100, 0.166 and 0.177 dB at tt, slow_cold and fast_hot,
+   so the mean less and plus three sigma lies inside the row at every corner (8.81 to 9.41, 8.96
+   to 9.95 and 8.15 to 9.22 dB), with 0.05 dB to spare at slow_cold. Slow_cold's sigma is larger
+   than in the CI run of 6930f63 (0.099 dB), and one of its samples ended at code 31. A margin
+   that does not hang on the draw still needs the offset phase, which is not built.
 
 Crossings
 ---------
@@ -1802,8 +1806,10 @@ gave these figures before and after the two string changes. The trip moved by 0.
      - 2
 
 The bench reports two decision errors at tt in all three runs. They are the steps at 9.43 and
-9.4 dB, which lie under the trip of 9.437 dB since the trip was moved 0.20 dB up, while
-``benches/detector.sp`` still expects every step above 9.23 dB to trip.
+9.4 dB, which lay under the trip of 9.437 dB with the 38.19/13 taps of those runs, while
+``benches/detector.sp`` still expected every step above 9.23 dB to trip. With the 37.75/13 taps
+kept since (see Trip moved 0.10 dB up), the trip lies about 0.1 dB lower, and the bench's
+threshold is now 9.33 dB.
 
 .. list-table:: Headroom bench after these changes: highest Vce, lowest conducting Vce (V), states that needed a later method, and the detector's lowest devices
    :header-rows: 1

@@ -26,7 +26,7 @@ ngspice through d_cosim on Icarus, behind the kit's standard cells.
 
 ## Results
 
-Every figure below comes from the whole CI run of commit 6930f63 (`.ci/run` on a clean clone with
+Every figure below comes from the whole CI run of commit b1566da (`.ci/run` on a clean clone with
 an empty HOME, `signoff run` on each configuration in `signoff/`, 8 cores) at the corners of the
 specification, unless the row names another run. The rows of `signoff/almgain.toml` simulate the
 extracted unit cells (`make extract`) and the schematics of every other block, and the unit
@@ -35,60 +35,53 @@ cells' own rows simulate their extracted layouts. Rows that are not met stand in
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| main_tt, main: gain after wake and calibration at 4 GHz (at the pilot) | 8 to 10 dB | 9.03 dB | 9.20 dB | 8.55 dB | met |
-| cal_gain: small-signal gain after calibration, 10 mismatch samples | 8 to 10 dB | 8.80 to 9.05 dB | 9.19 to 9.52 dB | 7.97 to 8.84 dB | missed in one sample (1) |
-| t_cal: enable to calibrated gain within 0.5 dB | at most 1 us | 0.466 us | 0.466 us | 0.236 us | met |
+| main_tt, main: gain after wake and calibration at 4 GHz (at the pilot) | 8 to 10 dB | 9.05 dB | 9.40 dB | 8.65 dB | met |
+| cal_gain: small-signal gain after calibration, 10 mismatch samples | 8 to 10 dB | 8.95 to 9.29 dB | 9.19 to 9.72 dB | 8.38 to 8.92 dB | met |
+| t_cal: enable to calibrated gain within 0.5 dB | at most 1 us | 0.434 us | 0.434 us | 0.254 us | met |
 | t_rewake: re-enable with a held code | at most 50 ns | 27.4 ns | 42.4 ns | 20.4 ns | met |
 | idd_on: enabled current, worst state | at most 40 mA | 33.6 mA | | | met (tt, as the row asks) |
 | idd_off: disabled current at 85 C, logic as d_cosim | at most 10 uA | 1.71 uA | 1.53 uA | 2.05 uA | met for the analog blocks (logic on transistors pending) |
 | bias_start: enable to PTAT current within 2% | at most 20 ns | 7.91 ns | 12.0 ns | 8.10 ns | met |
 | bias_ramp: current after a 10 us supply ramp | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
-| flatness, 2 to 12 GHz at maximum gain | at most 1.5 dB | 0.12 dB | 1.12 dB | 1.10 dB | met |
-| gain_range at 8 GHz | at least 20 dB | 36.7 dB | 29.5 dB | 41.6 dB | met (2) |
-| input_rl, 2 to 12 GHz, every gain state | at least 8 dB | 11.0 dB | 11.9 dB | 9.83 dB | met |
+| flatness, 2 to 12 GHz at maximum gain | at most 1.5 dB | 0.13 dB | 1.11 dB | 1.11 dB | met |
+| gain_range at 8 GHz | at least 20 dB | 35.7 dB | 29.4 dB | 39.0 dB | met |
+| input_rl, 2 to 12 GHz, every gain state | at least 8 dB | 11.0 dB | 11.9 dB | 9.84 dB | met |
 | bias_loop: phase margin | at least 45 deg | 78.3 deg | 81.2 deg | 77.2 deg | met |
 | cell_bias_loop: phase margin | at least 45 deg | 61.3 deg | 63.7 deg | 57.6 deg | met |
-| headroom_max: highest Vce of any npn13G2 (project row) | at most 1.5 V | 1.35 V | 1.35 V | 1.42 V | met |
-| headroom_min: lowest Vce of a conducting npn13G2 (project row) | at least 0.5 V | 0.610 V | 0.586 V | 0.514 V | met |
+| headroom_max: highest Vce of any npn13G2 (project row) | at most 1.5 V | 1.35 V | 1.32 V | 1.42 V | met |
+| headroom_min: lowest Vce of a conducting npn13G2 (project row) | at least 0.5 V | 0.591 V | 0.562 V | 0.514 V | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
-| flow_routing, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, 0.504 ns, 0.093 ns | | | met |
+| flow_routing, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, 0.531 ns, 0.102 ns | | | met |
 | model_match | at most 0.5 dB | no model yet | | | open (pending) |
 | unit_cell_1 cell_range: gain at 8 GHz, steering on less off, extracted (project row) | at least 10 dB | 31.5 dB | 41.7 dB | 21.9 dB | met |
 | unit_cell_2 cell_range, as above | at least 10 dB | 31.4 dB | 41.0 dB | 26.7 dB | met |
-
-(1) In the CI run of 6930f63, fast_hot sample 6 ended at code 6 with 7.97 dB, because its trip
-lay 0.55 dB below the other samples' (trip_ratio_db 8.60 dB against 9.07 to 9.41 dB) and the
-converter's vctrl at 0 V sat 0.042 VT short of the cal state at 85 C, which took a further
-0.14 dB off every fast_hot sample when cal fell. The commit after that run moves the converter's
-control-side divider 1.2 VT down (a 34.6 kohm XR3c against 38.6 kohm, which cuts that gap to 0.014 VT; the cal bench then gave 8.09 dB for fast_hot sample 6 with the same code, and samples 1 to 5 rose by 0.08 to 0.15 dB, run `signoff sim signoff/almgain.toml cal --corner fast_hot --samples 6`). On that commit the wake bench at fast_hot gives 8.65 dB, t_cal 0.465 us and t_rewake 20.4 ns, and the headroom bench the same figures as above at tt and fast_hot. No whole run was repeated on the final commit.
-(2) The range is that of 6930f63; the divider change takes about 0.09 VT off the converter's
-half-swing (converter bench, fast_hot), and the ac bench on that commit gives 35.7, 29.4 and 39.0 dB at tt, slow_cold and fast_hot with flatness and input return loss unchanged (run `signoff sim signoff/almgain.toml ac` at each corner).
 
 The cal bench gave these means and sigmas over its 10 samples:
 
 | corner | calibrated gain, mean and sigma | mean less and plus 3 sigma | code | trip_db mean | trip_ratio_db mean |
 |---|---|---|---|---|---|
-| tt | 8.97 dB, 0.085 dB | 8.72 to 9.23 dB | 11 to 16 | 8.99 dB | 9.12 dB |
-| slow_cold | 9.36 dB, 0.099 dB | 9.06 to 9.65 dB | 22 to 30 | 9.28 dB | 9.14 dB |
-| fast_hot | 8.53 dB, 0.232 dB | 7.84 to 9.23 dB | 4 to 8 | 8.72 dB | 9.14 dB |
+| tt | 9.11 dB, 0.100 dB | 8.81 to 9.41 dB | 11 to 17 | 9.11 dB | 9.23 dB |
+| slow_cold | 9.46 dB, 0.166 dB | 8.96 to 9.95 dB | 22 to 31 | 9.38 dB | 9.24 dB |
+| fast_hot | 8.69 dB, 0.177 dB | 8.15 to 9.22 dB | 4 to 8 | 8.78 dB | 9.20 dB |
 
-The detector's own ratio (trip_ratio_db) holds within 0.03 dB of tt at both ends. The trip in
-S21 terms (trip_db) moves by +0.29 and -0.26 dB, which is the input match of the rppd termination
-against the external 50 ohm (match_db of +0.14 dB at slow_cold and -0.42 dB at fast_hot, against
--0.13 dB at tt) and which no on-chip ratio senses. At fast_hot the mean less three sigma stays
-under 8.0 dB (pending, calibration_centring).
+The detector's own ratio (trip_ratio_db) holds within 0.04 dB of tt at both ends. The trip in
+S21 terms (trip_db) moves by +0.28 and -0.32 dB, which is the input match of the rppd termination
+against the external 50 ohm (match_db of +0.15 dB at slow_cold and -0.42 dB at fast_hot, against
+-0.13 dB at tt) and which no on-chip ratio senses. The mean less and plus three sigma lies inside
+8 to 10 dB at every corner, with 0.05 dB to spare at slow_cold and 0.15 dB at fast_hot. One
+slow_cold sample ended at code 31, the top of the trim range, still at 9.49 dB.
 
 The wake bench reads its gain at the -20 dBm pilot, and the cal bench reads the small-signal gain
 after the pilot steps down to -40 dBm, each from a least-squares fit of the tone to the
-simulator's own time points. Done comes 0.461 us (18 to 19 clock cycles) after en at every
+simulator's own time points. Done comes 0.4285 us (17 to 18 clock cycles) after en at every
 corner. The ac sweep covers vctrl 0 to 2 V in 0.25 V steps at codes 0, 16 and 31 (27 states a
 corner). The headroom rows are the project's own: the highest collector-emitter voltage of any
 npn13G2 and the lowest of any conducting one, over codes 0, 16 and 31, vctrl 0, 1 and 2 V, cal
 high and low, and power-down. Every operating point of the ac bench and 56 of the headroom
 bench's 57 converge with plain Newton, no gmin aid and no shunt (the power-down state at fast_hot
-needs the third method). The disabled current counts the analog blocks only: the routed logic on
-standard-cell transistors draws a further 12.9 uA at tt with the clock running (`make
-logic_power`, about 30 CPU minutes a corner, run on the earlier logic), which breaks the limit
+needs a later method). The disabled current counts the analog blocks only: the routed logic on
+standard-cell transistors drew a further 12.9 uA at tt with the clock running (`make
+logic_power`, about 30 CPU minutes a corner, run on an earlier logic), which breaks the limit
 and stands in the pending list. The unit cells measure 5070 um2 and 12600 um2 and carry 81.5 fF
 and 169 fF of extracted wiring capacitance.
 
@@ -98,24 +91,23 @@ bench.
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| cal, each of 10 samples | 9 min 14 s to 11 min 23 s | 11 min 38 s to 12 min 51 s | 8 min 11 s to 10 min 41 s |
-| wake | 19 min 54 s | 23 min 59 s | 19 min 7 s |
-| ac (27 states, one at a time) | 127 s | 126 s | 166 s |
-| headroom (19 states) | 202 s | 214 s | 241 s |
-| supply | 7 min 1 s at 85 C | 7 min 11 s at 85 C | 7 min 18 s at 85 C |
-| loop, startup | 6 s, 38 s | 18 s, 40 s | 15 s, 39 s |
-| flow, logic | 7 min 11 s, 1 s | | |
+| cal, each of 10 samples (24,870 time points) | 10 min 41 s to 11 min 8 s | 13 min 51 s to 15 min 23 s | 7 min 45 s to 9 min 44 s |
+| wake (34,850 time points) | 13 min 0 s | 15 min 4 s | 11 min 53 s |
+| ac (27 states, one at a time) | 128 s | 133 s | 136 s |
+| headroom (19 states) | 151 s | 152 s | 182 s |
+| supply | 5 min 15 s, and 5 min 10 s at 85 C | 5 min 5 s at 85 C | 5 min 10 s at 85 C |
+| loop, startup | 2 s, 28 s | 13 s, 25 s | 36 s, 28 s |
+| flow, logic | 4 min 9 s, 1 s | | |
 
-The whole CI run took 66 minutes 25 seconds of wall time on 8 cores, of which the spec check of
-`almgain.toml` took 3877 s and its two planted faults 39 s, against an aim of 30 minutes. What
-holds it back is the whole-circuit transients: 30 cal samples of about 27,650 time points each
-(3.7 Newton iterations a point, three quarters of the time in the device models) and three wake
-runs of about 39,600 points, at 20 to 30 ms a point with eight runs sharing the machine, against
-the plan's budgets of 4.5 minutes a sample and 9 minutes a wake corner. A time step limit above
-20 ps gave more time points, not fewer, because the 4 GHz tone's truncation error then rejected
-steps. Both unit-cell configurations ended SIGNOFF PASS (the layout fault caught by LVS).
-`almgain.toml` ended SIGNOFF FAIL on cal_gain (1) and model_match, which has no bench yet and is
-pending. On a 2-core machine the same run would take well over two hours, longer than CI allows.
+The whole CI run took 59 minutes 56 seconds of wall time on 8 cores, of which the spec check of
+`almgain.toml` took 3514 s and its two planted faults 26 s, against an aim of 30 minutes. The
+benches used about 423 CPU minutes, 341 of them in the 30 cal samples and 40 in the three wake
+runs, so even a perfect packing on 8 cores needs 53 minutes. A cal sample is 24,870 time points
+at 20 ps, 3.4 Newton iterations a point and three quarters of the time in the device models, at
+26 to 37 ms a point with eight runs sharing the machine, against the plan's 4.5 CPU minutes a
+sample. Both unit-cell configurations ended SIGNOFF PASS (the layout fault caught by LVS).
+`almgain.toml` ended SIGNOFF OPEN, with model_match, which has no bench yet, as its one open row.
+On a 2-core machine the same run would take well over two hours, longer than CI allows.
 
 ## Getting started
 
