@@ -132,6 +132,42 @@ Slow wake of the bias nodes (t_rewake, attempt 2)
    degrees of margin at tt and slews vb1 at about 95 mV/ns. Loop 2, whose node is not the slowest,
    keeps 1.5 pF with 850 ohm.
 
+Bias error 50 ns after a re-enable
+   The wake budget allows 6 mV of error on vb1, vb2 and cell 2's base 50 ns after a re-enable
+   on a held code. The rewake_bias bench (``make rewake_bias CORNER=slow_cold``,
+   ``benches/rewake_bias.sp`` in ``benches/blocks.toml``, schematic cells) enables the chip with
+   cal low and code 0, disables it for 80 ns, re-enables it, then steps the code to 31 while
+   enabled and repeats, and reads each node 50 ns after each re-enable against its level over
+   the 20 ns before the disable. Errors in mV at codes 0 and 31, about 3 CPU minutes a corner:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - node
+        - tt
+        - slow_cold
+        - fast_hot
+      * - vb1
+        - 0.004, 0.004
+        - -0.40, -0.40
+        - -0.005, -0.005
+      * - vb2
+        - -0.009, -0.012
+        - -0.71, -1.05
+        - -0.005, -0.006
+      * - b1, cell 1's base
+        - 0.003, 0.003
+        - -0.79, -0.79
+        - -0.004, -0.004
+      * - b2, cell 2's base
+        - -0.08, -0.12
+        - -4.78, -7.04
+        - -0.003, -0.008
+
+   At slow_cold cell 2's base is still 7.04 mV low at code 31, over the 6 mV of the budget,
+   although t_rewake there is 42.4 ns against 50 ns in the wake bench. That node is not mended
+   (pending, rewake_bias_error).
+
 Operating point of the enabled chip (continued)
    With the names fixed, source stepping still failed while the powered-down detector's inner
    nodes floated. The ac bench now sets gmin to 1e-10, a 10 Gohm shunt on every node, and skips
