@@ -1623,6 +1623,11 @@ are wall times of single-thread runs on this machine while six other simulations
 to 35 ms a time point, against 8.4 to 14.3 ms a point in that CI run, so the time points are the
 figure to compare with the budget.
 
+With the start on en_sync and the 680 ns deck, the whole CI run of b1566da (extracted cells) gave
+main 9.05, 9.40 and 8.65 dB with codes 14, 26 and 6, t_cal 0.434, 0.434 and 0.254 us, t_rewake
+27.4, 42.4 and 20.4 ns, and done 0.4285 us after en at tt, slow_cold and fast_hot, in about
+34,850 time points and 13.0, 15.1 and 11.9 minutes.
+
 Cost of a cal sample
    A profile of tt sample 1 (the cal deck of this logic ending at 570 ns, run by hand from the
    run folder of ``signoff sim`` with ``.option acct`` and ``rusage all`` at done) gave 29,543
