@@ -1850,7 +1850,8 @@ The bench reports two decision errors at tt in all three runs. They are the step
 9.4 dB, which lay under the trip of 9.437 dB with the 38.19/13 taps of those runs, while
 ``benches/detector.sp`` still expected every step above 9.23 dB to trip. With the 37.75/13 taps
 kept since (see Trip moved 0.10 dB up), the trip lies about 0.1 dB lower, and the bench's
-threshold is now 9.33 dB.
+threshold is now 9.33 dB. The bench then gives a trip of 9.324 dB, a slope of 18.9 mV/dB and no
+decision error at tt (``signoff sim benches/blocks.toml detector --corner tt``, schematic).
 
 .. list-table:: Headroom bench after these changes: highest Vce, lowest conducting Vce (V), states that needed a later method, and the detector's lowest devices
    :header-rows: 1
