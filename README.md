@@ -107,7 +107,10 @@ at 20 ps, 3.4 Newton iterations a point and three quarters of the time in the de
 26 to 37 ms a point with eight runs sharing the machine, against the plan's 4.5 CPU minutes a
 sample. Both unit-cell configurations ended SIGNOFF PASS (the layout fault caught by LVS).
 `almgain.toml` ended SIGNOFF OPEN, with model_match, which has no bench yet, as its one open row.
-On a 2-core machine the same run would take well over two hours, longer than CI allows.
+A second whole run on 3bfd5d0, whose changes after b1566da are documents and a block bench that
+CI does not run, gave every figure above unchanged, ended green as well, and took 70 minutes 28
+seconds, so the wall time of the same run varies by about a sixth on this machine. On a 2-core
+machine the same run would take well over two hours, longer than CI allows.
 
 ## Getting started
 
