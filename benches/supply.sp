@@ -1,8 +1,8 @@
-almgain supply current, enabled over code, gain and calibration, and disabled
+almgain supply current, enabled over code, gain and calibration
 * One transient from power-up (the supplies ramp for 100 ns, with no operating point, which ngspice
 * did not find at slow_cold and fast_hot): en rises at 20 ns, then every 250 ns the
-* code (0 or 31), vctrl (0 or 2 V) and cal change, and the chip is disabled for the last 250 ns
-* with the clock running. Each current is averaged over the last 100 ns of its state.
+* code (0 or 31), vctrl (0 or 2 V) and cal change. Each current is averaged over the last 100 ns
+* of its state. The disabled current is the deck supply_off.sp, with the logic on transistors.
 
 * supplies
 VCC vcc 0 pwl(0 0 100n {vdd})
@@ -41,14 +41,13 @@ XA rf_in rf_out vctrl en clk cal code4 code3 code2 code1 code0 cmp vcc vddd 0 al
 XBcmp cmp_load cmp vddd 0 sg13g2_buf_1
 
 * Floating inner nodes of the powered-down detector need a larger gmin and a 10 Gohm shunt on every
-* node for the operating point. Over about a thousand nodes at up to 2.6 V the shunts add at most
-* 0.3 uA to the disabled current, which is counted against the limit as it is.
+* node for the start from zero supplies.
 .option gmin=1e-10 rshunt=1e10
 
 .control
 set num_threads=1
 save i(VCC) i(VDD)
-tran 0.5n 2270n 0 0.5n uic
+tran 0.5n 2020n 0 0.5n uic
 * A transient that stops early leaves every later measure at zero, so no figure is printed then.
 let tlast = time[length(time) - 1]
 meas tran icc0 avg i(VCC) from=170.0n to=270.0n
@@ -88,14 +87,8 @@ let on_ma = on0
 foreach k 1 2 3 4 5 6 7
   let on_ma = (on_ma + on$k + abs(on_ma - on$k))/2
 end
-if tlast gt 2.2699e-6
+if tlast gt 2.0199e-6
   echo "on_ma = $&on_ma"
-end
-meas tran iccoff avg i(VCC) from=2120.0n to=2270.0n
-meas tran iddoff avg i(VDD) from=2120.0n to=2270.0n
-let off_ua = -(iccoff + iddoff)*1e6
-if tlast gt 2.2699e-6
-  echo "off_ua = $&off_ua"
 end
 .endc
 .end

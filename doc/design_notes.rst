@@ -716,7 +716,25 @@ Clocked logic current with en low
    280 fF each cycle. With the clock stopped the logic draws 2.6 uA at fast_hot. A trial copy
    that lets the raw en open the gate and clocks the synchroniser from the gated clock gave
    0.86 uA at tt and 2.93 uA at fast_hot with the logic bench still passing, but it brings an
-   asynchronous enable into the gate's latch. The case is open.
+   asynchronous enable into the gate's latch, so it was not kept. The clock tree is now built on
+   the gated clock alone (``CTS_ARGS`` in ``flow/config.mk`` names the gate's output net), and the
+   ungated clock reaches the two synchroniser flops and the gate with no buffer. The routed logic
+   has 192 cells (197 before), slack 0.381 ns slow and 0.105 ns fast, and no violation. The logic
+   power bench now gives 2.00 uA at tt and 4.01 uA at fast_hot idle, 47.0 and 56.4 uA during a
+   search (``make logic_power``, schematic, 8 min 10 s a corner).
+
+Disabled current with the logic on transistors
+   The supply bench's disabled state used the d_cosim logic, which draws nothing, and measured
+   100 to 250 ns after a disable with gmin 1e-10 and a 10 Gohm shunt on every node. It is now a
+   deck of its own (``benches/supply_off.sp``, run by ``benches/supply_command.py`` beside the
+   enabled deck): the chip with the routed gate netlist, en low, the reset released at 120 ns and
+   the clock running, from a 100 ns supply ramp, averaged over six cycles from 250 ns, with no
+   gmin aid and no shunt. Adding the gate netlist to the 2 us enabled deck would have cost about
+   4 CPU minutes a microsecond more, which is why it runs apart. At 85 C it gives 2.92, 2.35 and
+   4.89 uA at tt, slow_cold and fast_hot, almost all from vddd (``signoff sim`` of the supply bench
+   before commit). vcc draws 0.02 to 0.04 uA, against 1.5 to 2.05 uA in the earlier deck. The
+   shunts alone account for up to 0.3 uA of that, and the rest was not broken down. Each run of
+   both decks takes 220 to 235 s of CPU.
 
 Bit order of the generated gate netlist
    The first transistor run of the gate netlist gave code 18 where the RTL gives 9, because Yosys

@@ -21,9 +21,11 @@ export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.60
 
 # Clock tree
+# Build the tree on the gated clock alone. The ungated clock drives only the en synchroniser and
+# the clock gate, and keeps running while en is low, so any buffer on it would switch in power-down.
 # The Liberty fanout limit of 8 applies to the tree too.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+  -sink_clustering_size 8 -clk_nets gate.gated_clk
 
 # Fill without decaps
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -93,11 +93,14 @@ module cal_logic (
   // outside IDLE it is read through en_seen alone, and every register there
   // sees one resolved value a cycle later. A start that meets that fall may
   // leave the IDLE registers split between old and new values, or a flop
-  // metastable for up to a cycle (25 ns) before anything reads it. The split
-  // reaches no pin: state moves by one bit, so it is IDLE or the new state;
-  // in IDLE the pins show the stored code and cal and done are low; and cal
-  // and done also need en_seen, which is low until the abort a cycle later
-  // has put state back to IDLE. Every start sets trial, count and mask anew.
+  // metastable for up to a cycle (25 ns) before anything reads it. state
+  // moves by one bit, so it is IDLE or the new state. cal and done stay low
+  // through it, because both also need en_seen, which is low until the abort
+  // a cycle later has put state back to IDLE. The code pins can show the
+  // trial code, or a split of it, for that cycle. The trim DAC is off while
+  // en is low, but an en that rises again within the cycle wakes the chip on
+  // that code for up to 25 ns before the stored code returns. Every start
+  // sets trial, count and mask anew.
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       en_seen <= 1'b0;

@@ -40,7 +40,7 @@ cells' own rows simulate their extracted layouts. Rows that are not met stand in
 | t_cal: enable to calibrated gain within 0.5 dB | at most 1 us | 0.434 us | 0.434 us | 0.254 us | met |
 | t_rewake: re-enable with a held code | at most 50 ns | 27.4 ns | 42.4 ns | 20.4 ns | met |
 | idd_on: enabled current, worst state | at most 40 mA | 33.6 mA | | | met (tt, as the row asks) |
-| idd_off: disabled current at 85 C, logic as d_cosim | at most 10 uA | 1.71 uA | 1.53 uA | 2.05 uA | met for the analog blocks (logic on transistors pending) |
+| idd_off: disabled current at 85 C, logic as routed standard cells (`signoff sim` before the CI run, see below) | at most 10 uA | 2.92 uA | 2.35 uA | 4.89 uA | met |
 | bias_start: enable to PTAT current within 2% | at most 20 ns | 7.91 ns | 12.0 ns | 8.10 ns | met |
 | bias_ramp: current after a 10 us supply ramp | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
 | flatness, 2 to 12 GHz at maximum gain | at most 1.5 dB | 0.13 dB | 1.11 dB | 1.11 dB | met |
@@ -79,10 +79,10 @@ corner). The headroom rows are the project's own: the highest collector-emitter 
 npn13G2 and the lowest of any conducting one, over codes 0, 16 and 31, vctrl 0, 1 and 2 V, cal
 high and low, and power-down. Every operating point of the ac bench and 56 of the headroom
 bench's 57 converge with plain Newton, no gmin aid and no shunt (the power-down state at fast_hot
-needs a later method). The disabled current counts the analog blocks only: the routed logic on
-standard-cell transistors drew a further 12.9 uA at tt with the clock running (`make
-logic_power`, about 30 CPU minutes a corner, run on an earlier logic), which breaks the limit
-and stands in the pending list. The unit cells measure 5070 um2 and 12600 um2 and carry 81.5 fF
+needs a later method). The disabled current counts the chip with its routed logic on the kit's
+standard-cell transistors and the clock running (`benches/supply_off.sp`), from runs of the
+supply bench by `signoff sim` on the commit that added that deck, not from the CI run above. The
+flow row's slack at that commit is 0.381 ns slow and 0.105 ns fast. The unit cells measure 5070 um2 and 12600 um2 and carry 81.5 fF
 and 169 fF of extracted wiring capacitance.
 
 Run times in that whole run, each the wall time of one single-threaded run while eight ran at
