@@ -6,10 +6,11 @@ BENCHES := cal ac wake headroom supply startup loop logic flow
 BLOCK_BENCHES := converter detector noise selfheat logic_power unit_cell_1 unit_cell_2 cal_settle cal_ratio rewake_bias
 CROSSING_BENCHES := startup loop supply converter headroom detector unit_cell_1 unit_cell_2
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,passive_slow,passive_fast
+PILOT_LEVELS := m26 m20 m14
 JOBS ?= 2
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl layout extract layout-png test signoff pending crossings cal-crossings clean $(BENCHES) $(BLOCK_BENCHES)
+.PHONY: all setup rtl layout extract layout-png test signoff pending crossings cal-crossings cal-pilot rf-tables rf-tables-all clean $(BENCHES) $(BLOCK_BENCHES)
 
 all: rtl layout extract
 
@@ -71,6 +72,21 @@ crossings: setup rtl
 # Calibrate the nominal chip once at each crossing, without mismatch
 cal-crossings: setup rtl
 	signoff sim benches/blocks.toml cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/cal
+
+# Calibrate the nominal chip at tt with the pilot at -26, -20 and -14 dBm (make -j2 cal-pilot)
+cal-pilot: $(PILOT_LEVELS:%=cal-pilot-%)
+
+cal-pilot-m%: setup rtl extract
+	python3 benches/pilot_cal.py -$* build/pilot/m$*
+	signoff sim build/pilot/m$*/almgain.toml cal --corner tt --samples 0 --out build/pilot/m$*/run
+
+# Tabulate stability, output match, insertion phase and group delay in the 27 gain states
+rf-tables: setup rtl extract
+	signoff sim benches/rf.toml sparam --corner $(CORNER) --out build/rf/$(CORNER)
+	cp build/rf/$(CORNER)/spec/sparam/$(CORNER)/rf_table.txt build/rf/rf_table_$(CORNER).txt
+
+rf-tables-all:
+	for corner in tt slow_cold fast_hot; do $(MAKE) rf-tables CORNER=$$corner || exit 1; done
 
 # Run the whole sign-off
 signoff: setup rtl layout extract

@@ -58,7 +58,8 @@ def check_bias(currents):
             raise RuntimeError(f"{key} current moves {100 * worst:.1f}% over the gain states")
 
 
-def main():
+def run_bench(bench, template_name, figures_name):
+    """Settle every state, run one deck of the template at each, and print the figures script's output."""
     root, folder, header, netlist, stdcells = settle.bench_setup()
     states = ac_states()
     try:
@@ -68,10 +69,10 @@ def main():
         codes = sorted({state[0] for state in states})
         for code in codes:
             group = [state for state in states if state[0] == code]
-            print(f"ac: waking the core at code {code} and stepping through {len(group)} states", file=sys.stderr)
+            print(f"{bench}: waking the core at code {code} and stepping through {len(group)} states", file=sys.stderr)
             settled += settle.settle(folder, root, header, netlist, group, log=f"settle_{code}.log",
                                      short_steps=short_steps)
-        with open(os.path.join(root, "benches", "ac_sweep.sp")) as handle:
+        with open(os.path.join(root, "benches", template_name)) as handle:
             template = handle.read()
         devices = headroom.core_devices(netlist, root)
         groups = probe_groups(devices)
@@ -90,7 +91,7 @@ def main():
                                        op_options=options, op_control=control)
 
             log, method = settle.run_operating_point(folder, f"ac_{name}", deck_for, write_nodeset)
-            print(f"ac: code {code}, vctrl {vctrl:g} V: operating point by method {method}", file=sys.stderr)
+            print(f"{bench}: code {code}, vctrl {vctrl:g} V: operating point by method {method}", file=sys.stderr)
             return read_probes(log, groups), method
 
         # Run two states at a time, each in its own single-threaded ngspice, because a state whose
@@ -101,24 +102,28 @@ def main():
         for index, (state, (probe, method)) in enumerate(zip(states, results)):
             currents.append(probe)
             share = probe["q3_cell1"] / (probe["q3_cell1"] + probe["q4_cell1"])
-            print(f"ac: state {index + 1} of {len(states)}, code {state[0]}, vctrl {state[1]:g} V: Q2 "
+            print(f"{bench}: state {index + 1} of {len(states)}, code {state[0]}, vctrl {state[1]:g} V: Q2 "
                   f"{1e3 * probe['q2_cell1']:.3f} and {1e3 * probe['q2_cell2']:.3f} mA, cell 1 steers {share:.3f} "
                   f"to Q3 (method {method})", file=sys.stderr)
         check_bias(currents)
-        print(settle.short_step_line("ac", short_steps, len(codes)), file=sys.stderr)
-        print(settle.later_methods_line("ac", [method for _, method in results]), file=sys.stderr)
+        print(settle.short_step_line(bench, short_steps, len(codes)), file=sys.stderr)
+        print(settle.later_methods_line(bench, [method for _, method in results]), file=sys.stderr)
         children = os.times()
-        print(f"ac: ngspice used {children.children_user + children.children_system:.0f} s of CPU", file=sys.stderr)
+        print(f"{bench}: ngspice used {children.children_user + children.children_system:.0f} s of CPU", file=sys.stderr)
     except (OSError, ValueError, RuntimeError, subprocess.TimeoutExpired) as error:
-        print(f"ac: {error}", file=sys.stderr)
+        print(f"{bench}: {error}", file=sys.stderr)
         return 1
-    figures = subprocess.run([sys.executable, os.path.join(root, "benches", "ac_figures.py"), folder],
+    figures = subprocess.run([sys.executable, os.path.join(root, "benches", figures_name), folder],
                              capture_output=True, text=True)
     sys.stderr.write(figures.stderr)
     if figures.returncode != 0:
         return 1
     sys.stdout.write(figures.stdout)
     return 0
+
+
+def main():
+    return run_bench("ac", "ac_sweep.sp", "ac_figures.py")
 
 
 if __name__ == "__main__":
