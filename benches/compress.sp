@@ -1,6 +1,9 @@
 almgain input compression at 4 GHz and maximum gain
 * The chip wakes from zero supplies with en high, cal low and code 16 and settles for 50 ns. The
-* tone then rises from -30 dBm in 1 dB steps of 3 ns, each step starting at a zero crossing.
+* tone then rises from -30 to -8 dBm in 1 dB steps of 3 ns, each step starting at a zero crossing.
+* The sweep ends at -8 dBm because at fast_hot the trapezoidal steps stopped with a timestep too
+* small in the PTAT core from the -7 dBm step on, while gear ran through to 0 dBm with the core
+* steady. Gear is not used, because its damping read the small-signal gain 0.12 dB low.
 
 * supplies, ramped from zero
 VCC vcc 0 pwl(0 0 5n {vdd})
@@ -21,7 +24,7 @@ Vctl vctl_src 0 0
 Rctl vctl_src vctrl 1k
 
 * stepped tone from 50 ohm, available power -30 dBm + 1 dB a step
-.param freq=4g start=50n hold=3n first_dbm=-30 steps=31
+.param freq=4g start=50n hold=3n first_dbm=-30
 Bs src 0 v = (time >= {start}) * sqrt(0.4 * pow(10, ({first_dbm} + floor((time - {start}) / {hold})) / 10))
 + * sin(2 * pi * {freq} * time)
 Rs src rf_in 50
@@ -38,7 +41,7 @@ XCcmp cmp 0 cparasitic c=5f
 .control
 set num_threads=1
 save rf_in rf_out xa.b2 xa.o1 xa.o2 xa.x2.s xa.x2.e2 xa.x2.c4 xa.x1.s xa.x1.e2
-tran 20p 143n 0 20p
+tran 20p 119n 0 20p
 wrdata compress.txt rf_in rf_out xa.b2 xa.o1 xa.o2 xa.x2.s xa.x2.e2 xa.x2.c4 xa.x1.s xa.x1.e2
 .endc
 .end

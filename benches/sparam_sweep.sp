@@ -32,8 +32,8 @@ Vctl vctl_src 0 {{vc}}
 Rctl vctl_src vctrl 1k
 
 * RF ports, 50 ohm, port 1 driven first
-Vs1 src1 0 dc 0 ac 1
-Rs1 src1 rf_in 50
+Vs1 src 0 dc 0 ac 1
+Rs1 src rf_in 50
 Vs2 src2 0 dc 0 ac 0
 Rs2 src2 rf_out 50
 
