@@ -11,6 +11,9 @@ BAND = (2e9, 12e9)
 PHASE_FREQS = (4e9, 8e9)
 GAIN_FREQ = 4e9
 REFERENCE = (16, 0.0)
+# States at least this high in |S21| at 4 GHz get their own phase and delay figures, because the
+# deepest states are set by feedthrough and no array steers its beam there.
+USABLE_DB = -20.0
 NAME = re.compile(r"ac_(\d+)_([0-9.]+)\.txt$")
 TABLE = "rf_table.txt"
 
@@ -107,9 +110,15 @@ def summary(rows):
         "gd_min_ps": min(row["gd_min_ps"] for row in rows.values()),
         "gd_max_ps": max(row["gd_max_ps"] for row in rows.values()),
     }
+    usable = [row for row in rows.values() if row["s21_4g_db"] >= USABLE_DB]
+    if reference not in usable:
+        raise ValueError(f"the reference state is below {USABLE_DB:g} dB")
     for freq in PHASE_FREQS:
         key = f"phase_{freq / 1e9:g}g_deg"
         values[f"phase_spread_{freq / 1e9:g}g_deg"] = spread_deg([row[key] for row in rows.values()], reference[key])
+        values[f"phase_spread_{freq / 1e9:g}g_usable_deg"] = spread_deg([row[key] for row in usable], reference[key])
+    values["gd_min_usable_ps"] = min(row["gd_min_ps"] for row in usable)
+    values["gd_max_usable_ps"] = max(row["gd_max_ps"] for row in usable)
     return values
 
 

@@ -87,6 +87,19 @@ def test_worst_over_states_in_both_orders(tmp_path, order):
     assert (tmp_path / "rf_table.txt").exists()
 
 
+def test_usable_states_leave_out_the_deep_ones(tmp_path):
+    write(tmp_path, 16, 0.0, network(delay=50e-12))
+    write(tmp_path, 16, 1.0, network(gain=0.5, delay=55e-12, phase_deg=3.0))
+    write(tmp_path, 16, 2.0, network(gain=0.01, delay=90e-12, phase_deg=40.0))
+    run = run_script(tmp_path)
+    assert run.returncode == 0, run.stderr
+    printed = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in run.stdout.splitlines()}
+    assert printed["gd_max_usable_ps"] == pytest.approx(55.0, abs=0.1)
+    assert printed["gd_max_ps"] == pytest.approx(90.0, abs=0.1)
+    assert printed["phase_spread_4g_usable_deg"] == pytest.approx(abs(3.0 - 360 * 4e9 * 5e-12), abs=0.5)
+    assert printed["phase_spread_4g_deg"] == pytest.approx(abs(40.0 - 360 * 4e9 * 40e-12), abs=0.5)
+
+
 def test_missing_reference_state_fails(tmp_path):
     write(tmp_path, 0, 0.0, network())
     run = run_script(tmp_path)
