@@ -2010,3 +2010,120 @@ slow_cold and 1.424 and 0.513 V at fast_hot, with 0, 0 and 1 of 19 states at a l
 power-down state at fast_hot, as before). The supply bench at fast_hot (``signoff sim
 signoff/almgain.toml supply --corner fast_hot``) gives idd_off 2.050 uA, as before, because no
 power-down path was changed, and 42.09 mA enabled (idd_on is judged at tt, which was not rerun).
+
+Input compression
+-----------------
+
+The compress bench (``benches/compress.sp``) wakes the chip from zero supplies with en high, cal
+low, vctrl at 0 V and code 16, lets it settle for 50 ns, and then steps a 4 GHz tone from -30 to
+-8 dBm of available power in 1 dB steps of 3 ns. Each step's gain is a least-squares fit of the
+fundamental and its second and third harmonics over the last six periods of the step, on the
+simulator's own time points. The lowest step gives the small-signal gain, and ip1db is the input
+power, interpolated between steps, at which the gain is 1 dB below it. Code 16 is the reset code
+and sits within the tt calibration's spread (codes 11 to 17), so it is held at every corner. The
+figures below are from ``signoff sim signoff/almgain.toml compress --corner C`` on 93ce76e. The
+runs at codes 26 and 31 change only the code pins of a copy of the deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - corner
+     - gain at -30 dBm (dB)
+     - ip1db (dBm)
+     - op1db (dBm)
+     - CPU (s)
+   * - extracted unit cells, code 16
+     - tt
+     - 9.60
+     - -12.44
+     - -3.83
+     - 46
+   * - extracted unit cells, code 16
+     - slow_cold
+     - 7.53
+     - -13.80
+     - -7.26
+     - 76
+   * - extracted unit cells, code 16
+     - fast_hot
+     - 11.44
+     - -11.37
+     - -0.93
+     - 52
+   * - schematic (``--schematic``), code 16
+     - tt
+     - 9.63
+     - -12.47
+     - -3.84
+     - 51
+   * - schematic (``--schematic``), code 16
+     - slow_cold
+     - 7.59
+     - -13.85
+     - -7.26
+     - 63
+   * - schematic (``--schematic``), code 16
+     - fast_hot
+     - 11.44
+     - -11.37
+     - -0.93
+     - 41
+   * - extracted unit cells, code 26
+     - slow_cold
+     - 9.55
+     - -14.57
+     - -6.01
+     - 65
+   * - extracted unit cells, code 31
+     - slow_cold
+     - 10.56
+     - -15.11
+     - -5.55
+     - 72
+
+The small-signal gain at code 16 and tt agrees with the sparam bench's |S21| at 4 GHz in the same
+state (9.619 dB) within 0.02 dB, and its drop of 0.10 dB at the -20 dBm pilot agrees with the cal
+bench on the nominal chip at tt (small-signal gain 0.12 dB above the pilot gain at code 14).
+
+Where the chain compresses
+   The bench prints the gain of each stage, rf_in to the base of cell 2 and from there to
+   rf_out, with the lowest collector-emitter voltage of Q2, Q3 and Q4 of cell 2 in every step. At
+   tt and -12 dBm the first stage has lost 0.11 dB and the second 1.01 dB. The emitter of Q2 in
+   cell 2, which sits at 77 mV over its 7.4 ohm resistor, swings down to 1 mV in that step, so Q2
+   is cut off for part of each cycle. Q3 of cell 2 carries about 6.8 mA (its load drops 0.338 V
+   on 50 ohm), and the output current into 25 ohm (RL2 and the load) reaches that size at about
+   -14 dBm. The lowest Vce in cell 2 is 0.84 V (Q3) at -12 dBm and 0.70 V at -8 dBm, so no device
+   is near saturation, and the compression is the class-A current limit of cell 2, not headroom.
+   The same holds at slow_cold and fast_hot. The input compression point therefore falls with
+   the gain of the first stage, which the code steers with the second: code 31 at slow_cold
+   raises the first stage by 1.48 dB and lowers ip1db by 1.32 dB, to -15.11 dBm, and code 26
+   gives -14.57 dBm. The slow_cold calibration ends at codes 22 to 31 (cal bench, README), so the
+   row is missed by up to 0.11 dB at the top of that range. More current in Q2 of cell 2, or a larger share of it in Q3 at
+   maximum gain, would move it. Neither was changed here.
+
+Gear damping of the tone (ip1db, attempt 1)
+   The first runs used the sign-off's options (gear, reltol 1e-4). At tt they gave -11.91 dBm,
+   with the gain at -30 dBm 0.12 dB below the gain at -20 dBm. The second-order gear formula damps
+   a 4 GHz tone at the 20 ps step, and the step that the error control takes shrinks as the tone
+   grows, so the damping is largest in the lowest step and the small-signal reference is read
+   low. With trapezoidal steps (reltol 1e-3, as the cal deck) tt gives -12.438 dBm at 20 ps and
+   -12.445 dBm at 10 ps, and the gain falls steadily from the lowest step. The bench uses
+   trapezoidal steps of 20 ps.
+
+Trapezoidal stop at fast_hot (ip1db, attempt 2)
+   With trapezoidal steps the fast_hot run stopped with "timestep too small" at 119.4 ns, early in
+   the -7 dBm step, at Q1 of the PTAT core, and the same stop came in the -6 dBm step with reltol
+   1e-4 (at the converter's node eo), in the -5 dBm step with xmu 0.45 and in the -4 dBm step at
+   10 ps. A gear run at fast_hot that saved the bias nodes ran to 0 dBm with vref, the PTAT
+   core's na and ne and the converter's eo within 1 mV of their small-signal values, vsteer within
+   5 mV and vb1 within 50 mV, so the stop is numerical and not a bias upset. The sweep now ends at
+   -8 dBm, at least 3 dB above the crossing at every corner, and the script fails if the gain has
+   not fallen 1 dB by then.
+
+Schematic row on extracted cells
+   The ip1db row asks for the schematic, but a bench of ``signoff/almgain.toml`` simulates the
+   extracted unit cells that its [[cell]] entries name, and the configuration has no setting that
+   changes this for one bench. The row's figure is therefore from the extracted unit cells and the
+   schematics of the other blocks, and the ``--schematic`` runs above give the schematic figure,
+   within 0.05 dB of it at every corner.

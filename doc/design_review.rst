@@ -38,10 +38,14 @@ Findings of the first review
        gain and small-signal gain lands 0.3 to 0.75 dB high.
      - high
      - Cell 2 at 10 mA, trim moves no RF current, rectifiers read both half-cycles.
-     - The compress bench is not built (pending, ip1db_compress_bench). The cal bench reads
-       the gain at the pilot and the small-signal gain: on the nominal chip the chain compresses
-       0.17 dB at slow_cold and 0.08 dB at fast_hot at the calibrated code, which the residue
-       table of the design notes carries. Open until the compress bench runs.
+     - The compress bench (extracted unit cells, code 16, 93ce76e) gives ip1db of -12.44,
+       -13.80 and -11.37 dBm at tt, slow_cold and fast_hot, and the gain falls 0.10 dB from
+       -30 dBm to the -20 dBm pilot at tt. The cal bench on the nominal chip at tt (``make
+       cal-pilot``) ends 0.12 dB above its pilot gain at -20 dBm (code 14, 9.16 dB), the same
+       at -26 dBm, and at code 17 and 9.86 dB with a -14 dBm pilot, 0.66 dB above its pilot gain. On the nominal chip the chain compresses 0.17 dB at slow_cold and 0.08 dB at
+       fast_hot at the calibrated code, which the residue table of the design notes carries.
+       Closed for the -20 dBm pilot. The stretch row ip1db is missed at slow_cold by up to
+       0.11 dB at code 31 (design notes, Input compression).
    * - DR-3
      - After power-down the bias nodes must slew about 1.95 V while Cin charges through Rterm, and
        the gain is 2 to 5 dB low at 50 ns.

@@ -53,6 +53,7 @@ cells' own rows simulate their extracted layouts. Rows that are not met stand in
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | flow_routing, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, 0.531 ns, 0.102 ns | | | met |
 | model_match | at most 0.5 dB | no model yet | | | open (pending) |
+| ip1db: input 1 dB compression at 4 GHz, vctrl 0 V, code 16 (stretch, compress bench on 93ce76e) | at least -15 dBm | -12.44 dBm | -13.80 dBm | -11.37 dBm | met at code 16; -15.11 dBm at slow_cold and code 31 |
 | unit_cell_1 cell_range: gain at 8 GHz, steering on less off, extracted (project row) | at least 10 dB | 31.5 dB | 41.7 dB | 21.9 dB | met |
 | unit_cell_2 cell_range, as above | at least 10 dB | 31.4 dB | 41.0 dB | 26.7 dB | met |
 
@@ -70,6 +71,17 @@ against the external 50 ohm (match_db of +0.15 dB at slow_cold and -0.42 dB at f
 -0.13 dB at tt) and which no on-chip ratio senses. The mean less and plus three sigma lies inside
 8 to 10 dB at every corner, with 0.05 dB to spare at slow_cold and 0.15 dB at fast_hot. One
 slow_cold sample ended at code 31, the top of the trim range, still at 9.49 dB.
+
+The compress bench steps a 4 GHz tone from -30 to -8 dBm in 1 dB steps of 3 ns at code 16 and
+vctrl 0 V and reads the gain of each step from a fit over its last six periods. Like every bench
+of `signoff/almgain.toml` it simulates the extracted unit cells, although the row asks for the
+schematic, because the configuration cannot switch one bench back to the schematics. The
+schematic figures (`--schematic`) are -12.47, -13.85 and -11.37 dBm, within 0.05 dB. The
+compression comes from Q2 of cell 2, whose current is cut off for part of each cycle, not from
+headroom (the lowest Vce in cell 2 is 0.84 V at -12 dBm and tt). Because the first stage's gain
+moves with the code, ip1db falls to -15.11 dBm at code 31 at slow_cold, where the calibration
+ends at codes 22 to 31, so the stretch row is missed by up to 0.11 dB there (design notes, Input
+compression).
 
 The wake bench reads its gain at the -20 dBm pilot, and the cal bench reads the small-signal gain
 after the pilot steps down to -40 dBm, each from a least-squares fit of the tone to the
@@ -98,6 +110,7 @@ bench.
 | supply | 5 min 15 s, and 5 min 10 s at 85 C | 5 min 5 s at 85 C | 5 min 10 s at 85 C |
 | loop, startup | 2 s, 28 s | 13 s, 25 s | 36 s, 28 s |
 | flow, logic | 4 min 9 s, 1 s | | |
+| compress (5,970 time points), on 93ce76e outside the CI run, one or two runs at once | 46 s | 76 s | 52 s |
 
 The whole CI run took 59 minutes 56 seconds of wall time on 8 cores, of which the spec check of
 `almgain.toml` took 3514 s and its two planted faults 26 s, against an aim of 30 minutes. The
@@ -134,6 +147,9 @@ Both install the Python packages in `requirements.txt` and build the cosimulated
 | `make BENCH CORNER=tt` | one block bench of `benches/blocks.toml` (`converter`, `detector`, `noise`, `selfheat`, `logic_power`, `unit_cell_1`, `unit_cell_2`, `cal_settle`, `cal_ratio`, `rewake_bias`), run in `build/blocks/BENCH` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`slow_hot`, `fast_cold`, `fast_hot_low`, `passive_slow`, `passive_fast` in `benches/blocks.toml`) |
 | `make cal-crossings` | the cal bench once on the nominal chip (no mismatch) at the five crossings |
+| `make cal-pilot` | the cal bench on the nominal chip at tt with the pilot at -26, -20 and -14 dBm, in `build/pilot/` (about 4 CPU minutes each, `-j2` runs two at once) |
+| `make rf-tables CORNER=tt` | S11, S21, S12 and S22 from 0.1 to 100 GHz in the ac bench's 27 settled states (`benches/rf.toml`, extracted unit cells), with a table of stability, output match, insertion phase and group delay in `build/rf/rf_table_tt.txt` (about 1.5 CPU minutes) |
+| `make rf-tables-all` | the same at tt, slow_cold and fast_hot in turn |
 | `make layout` | both unit cells drawn into `build/gds/` by KLayout |
 | `make extract` | both drawn cells extracted by `signoff extract`, with copies that set selft=0 on every npn13G2 in `build/extracted/unheated/` for the whole-chip benches |
 | `make layout-png` | the layout pictures `doc/unit_cell_1.png` and `doc/unit_cell_2.png` |
