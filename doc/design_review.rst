@@ -41,9 +41,11 @@ Findings of the first review
      - The compress bench (extracted unit cells, code 16, 93ce76e) gives ip1db of -12.44,
        -13.80 and -11.37 dBm at tt, slow_cold and fast_hot, and the gain falls 0.10 dB from
        -30 dBm to the -20 dBm pilot at tt. The cal bench on the nominal chip at tt (``make
-       cal-pilot``) ends 0.12 dB above its pilot gain at -20 dBm (code 14, 9.16 dB), the same
-       at -26 dBm, and at code 17 and 9.86 dB with a -14 dBm pilot, 0.66 dB above its pilot gain. On the nominal chip the chain compresses 0.17 dB at slow_cold and 0.08 dB at
-       fast_hot at the calibrated code, which the residue table of the design notes carries.
+       cal-pilot``, 903adc7) ends at code 14 and 9.16 dB with the pilot at -20 and at -26 dBm
+       (0.12 and 0.03 dB above the pilot gain), and at code 17 and 9.86 dB with the pilot at
+       -14 dBm (0.66 dB above). On the nominal chip the chain compresses 0.17 dB at slow_cold
+       and 0.08 dB at fast_hot at the calibrated code, which the residue table of the design
+       notes carries.
        Closed for the -20 dBm pilot. The stretch row ip1db is missed at slow_cold by up to
        0.11 dB at code 31 (design notes, Input compression).
    * - DR-3
