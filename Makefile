@@ -2,7 +2,7 @@
 
 CONFIG ?= signoff/almgain.toml
 CORNER ?= tt
-BENCHES := cal ac wake headroom supply startup loop logic flow
+BENCHES := cal ac wake headroom compress supply startup loop logic flow
 BLOCK_BENCHES := converter detector noise selfheat logic_power unit_cell_1 unit_cell_2 cal_settle cal_ratio rewake_bias
 CROSSING_BENCHES := startup loop supply converter headroom detector unit_cell_1 unit_cell_2
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,passive_slow,passive_fast

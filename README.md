@@ -143,7 +143,7 @@ Both install the Python packages in `requirements.txt` and build the cosimulated
 
 | target | what it runs |
 |---|---|
-| `make BENCH CORNER=tt` | one bench of the sign-off at one corner (`cal`, `ac`, `wake`, `headroom`, `supply`, `startup`, `loop`, `logic`, `flow`) |
+| `make BENCH CORNER=tt` | one bench of the sign-off at one corner (`cal`, `ac`, `wake`, `headroom`, `compress`, `supply`, `startup`, `loop`, `logic`, `flow`) |
 | `make BENCH CORNER=tt` | one block bench of `benches/blocks.toml` (`converter`, `detector`, `noise`, `selfheat`, `logic_power`, `unit_cell_1`, `unit_cell_2`, `cal_settle`, `cal_ratio`, `rewake_bias`), run in `build/blocks/BENCH` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`slow_hot`, `fast_cold`, `fast_hot_low`, `passive_slow`, `passive_fast` in `benches/blocks.toml`) |
 | `make cal-crossings` | the cal bench once on the nominal chip (no mismatch) at the five crossings |
