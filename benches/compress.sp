@@ -40,8 +40,8 @@ XCcmp cmp 0 cparasitic c=5f
 
 .control
 set num_threads=1
-save rf_in rf_out xa.b2 xa.o1 xa.o2 xa.x2.s xa.x2.e2 xa.x2.c4 xa.x1.s xa.x1.e2
+save rf_in rf_out xa.b2 xa.o2 xa.x2.s xa.x2.e2 xa.x2.c4
 tran 20p 119n 0 20p
-wrdata compress.txt rf_in rf_out xa.b2 xa.o1 xa.o2 xa.x2.s xa.x2.e2 xa.x2.c4 xa.x1.s xa.x1.e2
+wrdata compress.txt rf_in rf_out xa.b2 xa.o2 xa.x2.s xa.x2.e2 xa.x2.c4
 .endc
 .end

@@ -9,7 +9,7 @@ import numpy as np
 
 from wake_figures import read_vectors
 
-NODES = ("rf_in", "rf_out", "b2", "o1", "o2", "s2", "e2_2", "c4_2", "s1", "e2_1")
+NODES = ("rf_in", "rf_out", "b2", "o2", "s2", "e2_2", "c4_2")
 SOURCE_OHM = 50.0
 WINDOW_PERIODS = 6
 HARMONICS = 3

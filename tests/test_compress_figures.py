@@ -34,8 +34,7 @@ def sweep(gain_db, cubic, step=20e-12, levels=None):
     rf_in = source / 2
     rf_out = 2.1 + gain / 2 * (source - cubic * source ** 3)
     b2 = 1.9 + 3 * rf_in
-    waves = [rf_in, rf_out, b2, rf_out + 0.1, rf_out, np.full_like(time, 1.12), np.full_like(time, 0.07),
-             np.full_like(time, 2.3), np.full_like(time, 1.12), np.full_like(time, 0.06)]
+    waves = [rf_in, rf_out, b2, rf_out, np.full_like(time, 1.12), np.full_like(time, 0.07), np.full_like(time, 2.3)]
     return time, waves
 
 
@@ -69,6 +68,8 @@ def test_known_compression_point(target):
     assert values["ip1db_dbm"] == pytest.approx(target, abs=0.1)
     assert values["op1db_dbm"] == pytest.approx(target + 8.0, abs=0.1)
     assert rows[0]["stage1_db"] == pytest.approx(20 * math.log10(3), abs=0.01)
+    assert rows[0]["vce_q2_v"] == pytest.approx(1.05)
+    assert rows[-1]["vce_q3_v"] < rows[0]["vce_q3_v"] < 2.1 - 1.12
 
 
 def test_earlier_of_two_crossings():
