@@ -2021,8 +2021,9 @@ fundamental and its second and third harmonics over the last six periods of the 
 simulator's own time points. The lowest step gives the small-signal gain, and ip1db is the input
 power, interpolated between steps, at which the gain is 1 dB below it. Code 16 is the reset code
 and sits within the tt calibration's spread (codes 11 to 17), so it is held at every corner. The
-figures below are from ``signoff sim signoff/almgain.toml compress --corner C`` on 93ce76e. The
-runs at codes 26 and 31 change only the code pins of a copy of the deck.
+figures below are from ``signoff sim signoff/almgain.toml compress --corner C`` on 8f70541, and
+the schematic runs and the runs at codes 26 and 31 (a copy of the deck with only its code pins
+changed) on 93ce76e, whose deck saved three more nodes and gave the same figures at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -2038,19 +2039,19 @@ runs at codes 26 and 31 change only the code pins of a copy of the deck.
      - 9.60
      - -12.44
      - -3.83
-     - 46
+     - 44
    * - extracted unit cells, code 16
      - slow_cold
      - 7.53
      - -13.80
      - -7.26
-     - 76
+     - 65
    * - extracted unit cells, code 16
      - fast_hot
      - 11.44
      - -11.37
      - -0.93
-     - 52
+     - 41
    * - schematic (``--schematic``), code 16
      - tt
      - 9.63

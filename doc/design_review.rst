@@ -38,7 +38,7 @@ Findings of the first review
        gain and small-signal gain lands 0.3 to 0.75 dB high.
      - high
      - Cell 2 at 10 mA, trim moves no RF current, rectifiers read both half-cycles.
-     - The compress bench (extracted unit cells, code 16, 93ce76e) gives ip1db of -12.44,
+     - The compress bench (extracted unit cells, code 16, 8f70541) gives ip1db of -12.44,
        -13.80 and -11.37 dBm at tt, slow_cold and fast_hot, and the gain falls 0.10 dB from
        -30 dBm to the -20 dBm pilot at tt. The cal bench on the nominal chip at tt (``make
        cal-pilot``, 903adc7) ends at code 14 and 9.16 dB with the pilot at -20 and at -26 dBm

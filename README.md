@@ -53,7 +53,7 @@ cells' own rows simulate their extracted layouts. Rows that are not met stand in
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | flow_routing, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, 0.531 ns, 0.102 ns | | | met |
 | model_match | at most 0.5 dB | no model yet | | | open (pending) |
-| ip1db: input 1 dB compression at 4 GHz, vctrl 0 V, code 16 (stretch, compress bench on 93ce76e) | at least -15 dBm | -12.44 dBm | -13.80 dBm | -11.37 dBm | met at code 16; -15.11 dBm at slow_cold and code 31 |
+| ip1db: input 1 dB compression at 4 GHz, vctrl 0 V, code 16 (stretch, compress bench on 8f70541) | at least -15 dBm | -12.44 dBm | -13.80 dBm | -11.37 dBm | met at code 16; -15.11 dBm at slow_cold and code 31 |
 | unit_cell_1 cell_range: gain at 8 GHz, steering on less off, extracted (project row) | at least 10 dB | 31.5 dB | 41.7 dB | 21.9 dB | met |
 | unit_cell_2 cell_range, as above | at least 10 dB | 31.4 dB | 41.0 dB | 26.7 dB | met |
 
@@ -110,7 +110,7 @@ bench.
 | supply | 5 min 15 s, and 5 min 10 s at 85 C | 5 min 5 s at 85 C | 5 min 10 s at 85 C |
 | loop, startup | 2 s, 28 s | 13 s, 25 s | 36 s, 28 s |
 | flow, logic | 4 min 9 s, 1 s | | |
-| compress (5,970 time points), on 93ce76e outside the CI run, one or two runs at once | 46 s | 76 s | 52 s |
+| compress (5,970 time points), on 8f70541 outside the CI run, two runs at once | 44 s | 65 s | 41 s |
 
 The whole CI run took 59 minutes 56 seconds of wall time on 8 cores, of which the spec check of
 `almgain.toml` took 3514 s and its two planted faults 26 s, against an aim of 30 minutes. The
