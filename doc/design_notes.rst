@@ -2100,25 +2100,26 @@ Where the chain compresses
    the gain of the first stage, which the code steers with the second: code 31 at slow_cold
    raises the first stage by 1.48 dB and lowers ip1db by 1.32 dB, to -15.11 dBm, and code 26
    gives -14.57 dBm. The slow_cold calibration ends at codes 22 to 31 (cal bench, README), so the
-   row is missed by up to 0.11 dB at the top of that range. More current in Q2 of cell 2, or a larger share of it in Q3 at
-   maximum gain, would move it. Neither was changed here.
+   row is missed by up to 0.11 dB at the top of that range. More current in Q2 of cell 2, or a
+   larger share of it in Q3 at maximum gain, would move it. Neither was changed here.
 
 Gear damping of the tone (ip1db, attempt 1)
    The first runs used the sign-off's options (gear, reltol 1e-4). At tt they gave -11.91 dBm,
    with the gain at -30 dBm 0.12 dB below the gain at -20 dBm. The second-order gear formula damps
-   a 4 GHz tone at the 20 ps step, and the step that the error control takes shrinks as the tone
-   grows, so the damping is largest in the lowest step and the small-signal reference is read
-   low. With trapezoidal steps (reltol 1e-3, as the cal deck) tt gives -12.438 dBm at 20 ps and
+   a 4 GHz tone at a 20 ps step, and the error control shortened the step as the tone grew (150
+   time points in the 3 ns of the -30 dBm step, 276 at -14 dBm), so the damping was largest in the
+   lowest step and the small-signal reference was read low. With trapezoidal steps (reltol 1e-3, as the cal deck) tt gives -12.438 dBm at 20 ps and
    -12.445 dBm at 10 ps, and the gain falls steadily from the lowest step. The bench uses
    trapezoidal steps of 20 ps.
 
 Trapezoidal stop at fast_hot (ip1db, attempt 2)
    With trapezoidal steps the fast_hot run stopped with "timestep too small" at 119.4 ns, early in
    the -7 dBm step, at Q1 of the PTAT core, and the same stop came in the -6 dBm step with reltol
-   1e-4 (at the converter's node eo), in the -5 dBm step with xmu 0.45 and in the -4 dBm step at
-   10 ps. A gear run at fast_hot that saved the bias nodes ran to 0 dBm with vref, the PTAT
-   core's na and ne and the converter's eo within 1 mV of their small-signal values, vsteer within
-   5 mV and vb1 within 50 mV, so the stop is numerical and not a bias upset. The sweep now ends at
+   1e-4 (at the converter's node eo) and in the -5 dBm step with xmu 0.45 and with 10 ps steps.
+   A gear run at fast_hot that saved the bias nodes ran to 0 dBm. There vref, the PTAT core's na
+   and ne and the converter's eo stayed within 2 mV of their small-signal values, vsteer_p fell
+   13 mV in its mean and vb1 swung 55 mV either way, so the stop is numerical and not a bias
+   upset. The sweep now ends at
    -8 dBm, at least 3 dB above the crossing at every corner, and the script fails if the gain has
    not fallen 1 dB by then.
 
