@@ -10,7 +10,10 @@ PILOT_LEVELS := m26 m20 m14
 JOBS ?= 2
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl layout extract layout-png test signoff pending crossings cal-crossings cal-pilot rf-tables rf-tables-all clean $(BENCHES) $(BLOCK_BENCHES)
+PLOT_VALUES ?= build/signoff/almgain/spec/values.csv
+PLOT_WAKE := build/plots/wake/spec/wake/tt/wake.txt
+
+.PHONY: all setup rtl layout extract layout-png plots test signoff pending crossings cal-crossings cal-pilot rf-tables rf-tables-all clean $(BENCHES) $(BLOCK_BENCHES)
 
 all: rtl layout extract
 
@@ -87,6 +90,16 @@ rf-tables: setup rtl extract
 
 rf-tables-all:
 	for corner in tt slow_cold fast_hot; do $(MAKE) rf-tables CORNER=$$corner || exit 1; done
+
+# Draw the datasheet's curves into doc/
+# They read the RF tables of every corner (make rf-tables-all), a wake run at tt and the cal
+# samples of a whole sign-off run (make signoff, or PLOT_VALUES=path/to/values.csv).
+plots: setup $(PLOT_WAKE) layout-png
+	python3 doc/plots.py --sparam $(foreach corner,tt slow_cold fast_hot,build/rf/$(corner)/spec/sparam/$(corner)) \
+	  --wake $(PLOT_WAKE) --values $(PLOT_VALUES)
+
+$(PLOT_WAKE): setup rtl extract
+	signoff sim $(CONFIG) wake --corner tt --out build/plots/wake
 
 # Run the whole sign-off
 signoff: setup rtl layout extract
