@@ -1,0 +1,1 @@
+"""almgain gain model."""
