@@ -2,14 +2,14 @@
 
 CONFIG ?= signoff/almgain.toml
 CORNER ?= tt
-BENCHES := cal ac wake headroom supply startup loop logic flow
+BENCHES := cal ac wake headroom supply startup loop logic flow model
 BLOCK_BENCHES := converter detector noise selfheat logic_power unit_cell_1 unit_cell_2 cal_settle cal_ratio rewake_bias
 CROSSING_BENCHES := startup loop supply converter headroom detector unit_cell_1 unit_cell_2
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,passive_slow,passive_fast
 JOBS ?= 2
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all setup rtl layout extract layout-png test signoff pending crossings cal-crossings clean $(BENCHES) $(BLOCK_BENCHES)
+.PHONY: all setup rtl layout extract layout-png test signoff pending crossings cal-crossings model-draws clean $(BENCHES) $(BLOCK_BENCHES)
 
 all: rtl layout extract
 
@@ -71,6 +71,13 @@ crossings: setup rtl
 # Calibrate the nominal chip once at each crossing, without mismatch
 cal-crossings: setup rtl
 	signoff sim benches/blocks.toml cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/cal
+
+# Calibrate many mismatch draws of the model at each corner, from the model bench's parameters
+model-draws: setup rtl extract
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model-draws/$$corner || exit 1; \
+	done
+	python3 model/draws.py tests/cases/cal_spread.toml build/model-draws
 
 # Run the whole sign-off
 signoff: setup rtl layout extract

@@ -123,3 +123,28 @@ def fit_bridge(vd_vt, path_s21, parameters):
         raise ValueError(f"bridge fit failed: {result.message}")
     worst_db = float(np.max(np.abs(result.fun[:vd_vt.size]))) * 20 / np.log(10)
     return complex(result.x[0], result.x[1]), complex(result.x[2], result.x[3]), worst_db
+
+
+def load_parameters(path):
+    """The parameters as the model bench saved them, with complex values and matrices restored."""
+    import json
+
+    with open(path) as handle:
+        saved = json.load(handle)
+    try:
+        parameters = dict(saved)
+        parameters["blocks"] = {name: np.array([[complex(*item) for item in row] for row in matrix])
+                                for name, matrix in saved["blocks"].items()}
+        for key in ("raw_cell1", "raw_cell2", "leak_cell1", "leak_cell2", "bridge_q3", "bridge_q4"):
+            parameters[key] = complex(*saved[key])
+        for block in chain_blocks():
+            if parameters["blocks"][block].shape != (2, 2):
+                raise ValueError(f"{path}: block {block} is not a 2 by 2 matrix")
+    except (KeyError, TypeError) as error:
+        raise ValueError(f"{path}: incomplete model parameters ({error})") from error
+    return parameters
+
+
+def chain_blocks():
+    """Names of the blocks that the chain needs."""
+    return ("stage1", "stage2", "input", "interstage", "output", "detector")

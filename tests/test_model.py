@@ -292,3 +292,17 @@ def test_sweep_reader(tmp_path):
     path.write_text("1.9 0.1 1.9\n2.0 garbled 2.0 0.2\n")
     with pytest.raises(ValueError):
         blocks.read_sweep(str(path), ["q3", "q4"])
+
+
+# saved parameters and the draws
+
+def test_saved_parameters_must_be_complete(tmp_path):
+    path = tmp_path / "model_parameters.json"
+    path.write_text('{"corner": "tt", "blocks": {}}')
+    with pytest.raises(ValueError):
+        almgain.load_parameters(str(path))
+    path.write_text("garbled")
+    with pytest.raises(ValueError):
+        almgain.load_parameters(str(path))
+    with pytest.raises(OSError):
+        almgain.load_parameters(str(tmp_path / "missing.json"))
