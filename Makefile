@@ -73,9 +73,13 @@ cal-crossings: setup rtl
 	signoff sim benches/blocks.toml cal --corner $(CROSSINGS) --samples 0 -j $(JOBS) --out build/crossings/cal
 
 # Calibrate many mismatch draws of the model at each corner, from the model bench's parameters
+# signoff sim reports model_match as not measured at slow_cold and fast_hot, where the bench does not
+# compare the whole chip, so its exit status is not used; draws.py fails unless every corner gave
+# its parameters.
 model-draws: setup rtl extract
+	rm -rf build/model-draws
 	for corner in tt slow_cold fast_hot; do \
-	  signoff sim $(CONFIG) model --corner $$corner --out build/model-draws/$$corner || exit 1; \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model-draws/$$corner; \
 	done
 	python3 model/draws.py tests/cases/cal_spread.toml build/model-draws
 

@@ -2,6 +2,7 @@
 """Model bench: block benches, the Python model, and the whole chip at 4 GHz."""
 import json
 import os
+import re
 import subprocess
 import sys
 
@@ -80,6 +81,8 @@ def stage_nodeset(reference):
     renamed = {}
     for name, value in reference.items():
         node = settle.node_name(name)
+        if node.rsplit(".", 1)[-1] in settle.HBT_PINS + settle.DEVICE_PINS:
+            continue
         if node.startswith("xb."):
             renamed[f"v({node})"] = value
             renamed[f"v(xbc.{node[3:]})"] = value
@@ -127,7 +130,7 @@ def port_prints(drive):
     column = 1 if drive == "a" else 2
     lines = []
     for block, prefix in (("stage1", "s1"), ("stage2", "s2"), ("input", "in"), ("interstage", "cc"),
-                          ("output", "out"), ("detector", "det")):
+                          ("output", "out")):
         for row, port in ((1, "a"), (2, "b")):
             key = f"y_{block}_{row}{column}"
             lines.append(f"let {key}_re = real(-i(vport_{prefix}{port}))")
@@ -135,6 +138,31 @@ def port_prints(drive):
             lines.append(f'echo "{key}_re = $&{key}_re"')
             lines.append(f'echo "{key}_im = $&{key}_im"')
     return "\n".join(lines)
+
+
+def run_detector(root, folder, header, netlist):
+    """Admittance matrix of the powered-down detector between rf_in and rf_out."""
+    lines = []
+    for column, copy in ((1, 1), (2, 2)):
+        for row, port in ((1, "a"), (2, "b")):
+            key = f"y_detector_{row}{column}"
+            lines += [f"let {key}_re = real(-i(vport_det{port}{copy}))", f"let {key}_im = imag(-i(vport_det{port}{copy}))",
+                      f'echo "{key}_re = $&{key}_re"', f'echo "{key}_im = $&{key}_im"']
+    with open(os.path.join(root, "benches", "model_detector.sp")) as handle:
+        deck = handle.read().format(header=header, netlist=netlist, prints="\n".join(lines))
+    with open(os.path.join(folder, "model_detector.sp"), "w") as handle:
+        handle.write(deck)
+    text = settle.run_ngspice(folder, "model_detector.sp", "model_detector.log", timeout=900)
+    return blocks.read_figures(text), later_operating_points(text)
+
+
+def later_operating_points(text):
+    """Operating points of one ngspice log that needed ngspice's gmin or source stepping, and all
+    that it ran."""
+    analyses = re.split(r"^Doing analysis at TEMP.*$", text, flags=re.M)[1:]
+    stepped = [part for part in analyses if re.search(r"^Note: Starting (dynamic gmin|true gmin|source) stepping",
+                                                      part, re.M)]
+    return len(stepped), len(analyses)
 
 
 def state_runs(converter_states):
@@ -172,7 +200,7 @@ def run_stages(root, folder, header, netlist, converter_states, reference, group
         handle.write(deck)
     text = settle.run_ngspice(folder, "model_stages.sp", "model_stages.log", timeout=900)
     sweep = blocks.read_sweep(os.path.join(folder, "split.txt"), devices)
-    return (vsp - sweep["sweep"]) / vt, sweep, blocks.read_figures(text)
+    return (vsp - sweep["sweep"]) / vt, sweep, blocks.read_figures(text), later_operating_points(text)
 
 
 def complex_figure(figures, key):
@@ -301,7 +329,14 @@ def main():
         converter_states, reference = run_converter(root, folder, header, netlist)
         log("stage block bench: steering sweep and two-ports at 4 GHz")
         groups = cell_groups(netlist, root)
-        sweep_vd, sweep, figures = run_stages(root, folder, header, netlist, converter_states, reference, groups)
+        sweep_vd, sweep, figures, stage_points = run_stages(root, folder, header, netlist, converter_states,
+                                                            reference, groups)
+        log("detector block bench: taps at 4 GHz, powered down")
+        detector_figures, detector_points = run_detector(root, folder, header, netlist)
+        figures.update(detector_figures)
+        later = stage_points[0] + detector_points[0]
+        log(f"block benches: {later} of {stage_points[1] + detector_points[1]} operating points needed ngspice's "
+            f"gmin or source stepping")
         parameters = build_parameters(corner, temp_c, converter_states, sweep_vd, sweep, figures, groups)
         values = model_figures(parameters)
         for cell in ("cell1", "cell2"):

@@ -1,4 +1,4 @@
-almgain model: two-ports of the gain stages, passives and detector at 4 GHz
+almgain model: two-ports of the gain stages and passives at 4 GHz
 .include {header}
 .include {netlist}
 .include circuits/inductor.spice
@@ -92,13 +92,6 @@ Vport_outb out_b 0 dc 0 ac 0
 XCout out_a out_b cap_cmim w=73u l=73u
 XCpo out_b 0 cparasitic c=40f
 
-* detector taps on rf_in and rf_out, detector powered down as when cal is low
-Vport_deta det_in 0 dc 0 ac 1
-Vport_detb det_out 0 dc 0 ac 0
-XT det_in det_out 0 vcc vcc det_a det_b vcc 0 detector
-XCdet_a det_a 0 cparasitic c=5f
-XCdet_b det_b 0 cparasitic c=5f
-
 * whole gain path from a 50 ohm source into a noiseless 50 ohm load, for .noise
 Vsrc src 0 dc 0 ac 0
 Rsrc src rf_inc 50
@@ -141,13 +134,11 @@ alter @Vport_s2a[acmag] = 0
 alter @Vport_ina[acmag] = 0
 alter @Vport_cca[acmag] = 0
 alter @Vport_outa[acmag] = 0
-alter @Vport_deta[acmag] = 0
 alter @Vport_s1b[acmag] = 1
 alter @Vport_s2b[acmag] = 1
 alter @Vport_inb[acmag] = 1
 alter @Vport_ccb[acmag] = 1
 alter @Vport_outb[acmag] = 1
-alter @Vport_detb[acmag] = 1
 ac lin 1 4g 4g
 {port_b_prints}
 
@@ -157,7 +148,6 @@ alter @Vport_s2b[acmag] = 0
 alter @Vport_inb[acmag] = 0
 alter @Vport_ccb[acmag] = 0
 alter @Vport_outb[acmag] = 0
-alter @Vport_detb[acmag] = 0
 alter @Vport_s1a[acmag] = 1
 alter @Vport_s2a[acmag] = 1
 alter @Vsrc[acmag] = 1

@@ -11,6 +11,7 @@ from model import almgain, calibration, chain  # noqa: E402
 
 DRAWS = 10000
 CODES = range(32)
+CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
 def corner_figures(parameters, spread, count=DRAWS, seed=1):
@@ -34,14 +35,16 @@ def main():
             spreads = tomllib.load(handle)
         paths = [path for folder in sys.argv[2:]
                  for path in glob.glob(os.path.join(folder, "**", "model_parameters.json"), recursive=True)]
-        if not paths:
-            raise ValueError("no model_parameters.json under the run folders")
+        corners = {almgain.load_parameters(path)["corner"]: path for path in paths}
+        missing = [corner for corner in CORNERS if corner not in corners]
+        if missing:
+            raise ValueError(f"no model parameters for {', '.join(missing)} under the run folders")
         print("| corner | gain at code 16 | trim range | calibrated mean, sigma | mean less and plus 3 sigma "
               "| codes | cal bench mean, sigma |")
         print("|---|---|---|---|---|---|---|")
-        for path in sorted(paths):
+        for corner in CORNERS:
+            path = corners[corner]
             parameters = almgain.load_parameters(path)
-            corner = parameters["corner"]
             if corner not in spreads:
                 raise ValueError(f"no spreads for corner {corner}")
             print(f"model-draws: {corner}, {DRAWS} draws from {path}", file=sys.stderr)
