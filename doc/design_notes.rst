@@ -2010,3 +2010,69 @@ slow_cold and 1.424 and 0.513 V at fast_hot, with 0, 0 and 1 of 19 states at a l
 power-down state at fast_hot, as before). The supply bench at fast_hot (``signoff sim
 signoff/almgain.toml supply --corner fast_hot``) gives idd_off 2.050 uA, as before, because no
 power-down path was changed, and 42.09 mA enabled (idd_on is judged at tt, which was not rerun).
+
+Gain model
+----------
+
+The model bench (``signoff sim signoff/almgain.toml model --corner CORNER``, row model_match) runs
+three block benches at the corner, builds the model from them, and at tt compares it with the
+whole chip in the 27 states of the ac sweep. Its figures are in README. Each entry below is a
+distance between model and chip that was met while the model was built, at tt, with its cause.
+
+Steering law with VT alone
+   The law Vd = VT ln(a / (1 - a)) + Iu RE (2a - 1) fitted the stage bench's DC split with
+   Iu RE of 1.44 and 1.55 VT, but left up to 0.035 in ln a (0.3 dB a cell) as a curvature over
+   Vd from +2 to -6.5 VT. An ideality n in place of 1 in the first term takes it to 0.0004. The
+   fit gives n = 1.024 at tt, 1.012 at slow_cold and 1.035 at fast_hot for both cells alike, so
+   the law now uses n VT, and so does the small-signal conductance.
+
+Cell current from ideal PTAT sources
+   The stage bench first fed cell_bias from ideal PTAT sources (Delta-Vbe over a copy of the
+   rppd resistor, as the noise bench does). Cell 1 then ran at 3.73 mA against 3.84 mA in the
+   chip, and the 3% lower Iu RE put the model 0.4 dB high at -40 to -60 dB. The stage bench now
+   feeds cell_bias with the currents that bias_ptat gives in the converter bench at the same
+   corner.
+
+Converter swing against the code
+   Vd of the converter bench was fitted within 0.6 mV by a degenerated input pair (drive
+   2 atanh x + D x, D = 2.48 VT at tt), its translinear copy on the output pair and the trim
+   current. The rest was a half-swing 1% smaller at code 31 than at code 0, because the trim
+   current lowers the output pair's collectors. One more parameter, the half-swing's change per
+   LSB (-0.034% at tt), brings the worst point to 0.16 mV (0.006 VT). The converter bench's Vd
+   equals the chip's within 1 uV in every state.
+
+Steering nodes held by ideal sources
+   With vsteer_p and vsteer_n held by ideal sources, each stage's forward admittance at 4 GHz
+   sat up to 0.14 dB below the law, and the chain copy with the chip's decoupling (3 pF and
+   40 fF on each node, fed through 1 H) sat 0.8 dB below the cascade at -62 dB. The signal base
+   currents of Q3 and Q4 on the 13 ohm of the decoupling move the split. Each stage in the bench
+   now has its own decoupled steering nodes, which brings the law to within 0.024 dB of every
+   stage at every state. What the two cells share, cell 1's base currents moving cell 2's split,
+   is a path from stage 1's input to stage 2's output in parallel with both stages. The model
+   gives it as cell 2's differential conductance times cell 1's signal in Q3 and in Q4, each
+   with its own constant fitted to the chain copy at eight states (within 0.18 dB at tt).
+
+Feedthrough
+   The chip reaches -61.8 dB at code 0 and vctrl 2 V, where the first model, without this term,
+   gave -65.7 dB. Each
+   stage's forward admittance has a part that bypasses the pair, 51 to 52 dB below its raw value
+   at every corner, fitted with the raw value and a signal emitter resistance to the stage's
+   forward admittance at eight states.
+
+Powered-down detector at 85 C
+   The detector's taps load rf_in and rf_out (about 0.6 dB at 4 GHz), so its two-port is part of
+   the chain. Powered down at fast_hot its operating point needs ngspice's gmin stepping, even
+   from a nodeset of its own converged state (see Hot powered-down HBTs). It has its own deck,
+   so that the stage bench, which converges by plain Newton at every corner, does not carry it,
+   and the bench prints the count (1 of 13 at fast_hot, 0 at tt and slow_cold).
+
+Planted fault
+   ``tests/faults/stage1_load_short.patch`` draws RL1 in the top netlist 2.6 um long instead of
+   3.6 um. The block benches carry their own copy of the stage, so the model does not move,
+   while the chip loses 1.9 dB at code 16 and vctrl 0 V. The model bench on a patched copy of
+   b1d517a at tt gave error_db = 2.076 dB against 0.244 dB, so model_match fails.
+
+The model bench at slow_cold and fast_hot prints linearity_db and the model's own figures but no
+error_db, because the chip is compared at tt alone, and ``signoff sim`` at those corners reports
+model_match as not measured. ``make model-draws`` therefore does not use the exit status of
+``signoff sim`` and fails instead when a corner gave no parameters.

@@ -52,7 +52,8 @@ cells' own rows simulate their extracted layouts. Rows that are not met stand in
 | headroom_min: lowest Vce of a conducting npn13G2 (project row) | at least 0.5 V | 0.591 V | 0.562 V | 0.514 V | met |
 | logic_bench, logic_reset (Icarus) | 0 | 0, 0 | | | met |
 | flow_routing, flow_slack_slow, flow_slack_fast | 0, 0 ns, 0 ns | 0, 0.531 ns, 0.102 ns | | | met |
-| model_match | at most 0.5 dB | no model yet | | | open (pending) |
+| model_match: worst distance of the model from the whole chip, gain at 4 GHz over the 27 states (model bench on b1d517a) | at most 0.5 dB | 0.244 dB | | | met (tt, as the row asks) |
+| db_linearity (stretch): worst distance from a straight line over the central 16 dB, model (model bench on b1d517a) | at most 1 dB | 0.778 dB | 0.902 dB | 0.733 dB | met |
 | unit_cell_1 cell_range: gain at 8 GHz, steering on less off, extracted (project row) | at least 10 dB | 31.5 dB | 41.7 dB | 21.9 dB | met |
 | unit_cell_2 cell_range, as above | at least 10 dB | 31.4 dB | 41.0 dB | 26.7 dB | met |
 
@@ -112,6 +113,48 @@ CI does not run, gave every figure above unchanged, ended green as well, and too
 seconds, so the wall time of the same run varies by about a sixth on this machine. On a 2-core
 machine the same run would take well over two hours, longer than CI allows.
 
+## Model
+
+The Python model in `model/` computes |S21| at 4 GHz from vctrl and the trim code with one
+function per equation. Its parameters come from three block benches that the model bench
+(`benches/model_bench.py`, row model_match) runs at the same corner, on the same netlists as the
+sign-off (extracted unit cells, schematics of the other blocks). The bench then runs the whole
+chip in the 27 states of the ac sweep, settled as the ac bench settles them, and compares the two.
+Neither side is fitted to the other.
+
+| block bench | what the model takes from it |
+|---|---|
+| converter (`benches/model_converter.sp`): bias_ptat, db_converter, trim_dac, cell_bias and both cells, vctrl stepped 0 to 2 V at codes 0, 16 and 31 | Vd against vctrl and code, fitted by the degenerated input pair, its translinear copy and the trim current; the cells' PTAT bias currents |
+| stages (`benches/model_stages.sp`): each stage with its load and termination at those bias currents, steering nodes held at the converter's states | the DC split of each cell against Vd, fitted by Vd = n VT ln(a / (1 - a)) + Iu RE (2a - 1); each stage's two-port at 4 GHz and its forward admittance over the states; the passives' two-ports; the whole path's S21 and .noise |
+| detector (`benches/model_detector.sp`): powered down, as when cal is low | the two-port of its taps across rf_in and rf_out |
+
+The signal splits as a_rf = g3 / (g3 + g4) with g = 1 / (n VT / I + RE). Each stage's forward
+admittance is its raw value at a_rf = 1 times a_rf, plus a feedthrough about 51 dB below, and
+the signal base currents on the shared steering nodes add a path from stage 1's input to stage 2's
+output. The stages, passives and detector are cascaded as scikit-rf networks. The model bench on
+b1d517a (`make model-draws`, which runs `signoff sim signoff/almgain.toml model` at each corner)
+gave:
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| worst distance from the whole chip over the 27 states (model_match) | 0.244 dB | not compared | not compared |
+| dB-linearity, central 16 dB, worst of codes 0, 16 and 31 (model) | 0.778 dB | 0.902 dB | 0.733 dB |
+| gain at code 16 and vctrl 0 V before calibration (model) | 9.47 dB | 7.47 dB | 11.21 dB |
+| noise figure at 4 GHz, code 16, vctrl 0 V, from .noise of the gain path without the detector | 15.99 dB | 16.02 dB | 15.99 dB |
+| operating points needing ngspice's gmin or source stepping, block benches and chip | 0 of 13 and 0 of 27 | 0 of 13 | 1 of 13 (the powered-down detector) |
+| ngspice CPU of the bench | 77 s | 13 s | 11 s |
+
+ngspice has no periodic noise analysis, so the noise figure is the small-signal one. `make
+model-draws` feeds the model's trim curve at each corner with the trip point and raw-gain spreads
+of the cal bench (`tests/cases/cal_spread.toml`, which names the runs) and gives the calibrated
+gain of 10,000 draws:
+
+| corner | calibrated gain, mean and sigma (model) | mean less and plus 3 sigma (model) | cal bench, CI run of b1566da |
+|---|---|---|---|
+| tt | 9.16 dB, 0.086 dB | 8.90 to 9.41 dB | 9.11 dB, 0.100 dB |
+| slow_cold | 9.48 dB, 0.164 dB | 8.99 to 9.97 dB | 9.46 dB, 0.166 dB |
+| fast_hot | 8.75 dB, 0.219 dB | 8.09 to 9.41 dB | 8.69 dB, 0.177 dB |
+
 ## Getting started
 
 You need the tools of this machine's image (ngspice 45 with d_cosim, Icarus Verilog, Yosys,
@@ -130,10 +173,11 @@ Both install the Python packages in `requirements.txt` and build the cosimulated
 
 | target | what it runs |
 |---|---|
-| `make BENCH CORNER=tt` | one bench of the sign-off at one corner (`cal`, `ac`, `wake`, `headroom`, `supply`, `startup`, `loop`, `logic`, `flow`) |
+| `make BENCH CORNER=tt` | one bench of the sign-off at one corner (`cal`, `ac`, `wake`, `headroom`, `supply`, `startup`, `loop`, `logic`, `flow`, `model`) |
 | `make BENCH CORNER=tt` | one block bench of `benches/blocks.toml` (`converter`, `detector`, `noise`, `selfheat`, `logic_power`, `unit_cell_1`, `unit_cell_2`, `cal_settle`, `cal_ratio`, `rewake_bias`), run in `build/blocks/BENCH` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`slow_hot`, `fast_cold`, `fast_hot_low`, `passive_slow`, `passive_fast` in `benches/blocks.toml`) |
 | `make cal-crossings` | the cal bench once on the nominal chip (no mismatch) at the five crossings |
+| `make model-draws` | the model bench at tt, slow_cold and fast_hot, then the calibrated gain of 10,000 mismatch draws a corner from the model |
 | `make layout` | both unit cells drawn into `build/gds/` by KLayout |
 | `make extract` | both drawn cells extracted by `signoff extract`, with copies that set selft=0 on every npn13G2 in `build/extracted/unheated/` for the whole-chip benches |
 | `make layout-png` | the layout pictures `doc/unit_cell_1.png` and `doc/unit_cell_2.png` |
@@ -151,8 +195,9 @@ Both install the Python packages in `requirements.txt` and build the cosimulated
 | `circuits/` | one leaf subcircuit a file, `almgain.spice` (top level), the inductor model, the generated gate netlist of the logic |
 | `rtl/` | `cal_logic.sv`, its d_cosim wrapper, the Icarus testbench and its runner |
 | `benches/` | ngspice decks and the command benches' scripts, with the measurement code |
+| `model/` | the Python model of gain, calibration and noise (numpy, scipy, scikit-rf) |
 | `flow/` | the OpenROAD flow configuration, SDC and script for the logic |
 | `layout/` | the KLayout script that draws both unit cells, and the one that draws their pictures |
 | `signoff/` | `almgain.toml`, the locked `almgain.limits.toml`, the unit cells' `unit_cell_1.toml` and `unit_cell_2.toml`, `pending` |
-| `tests/` | tests of the measurement code, planted faults (`tests/faults/`) |
+| `tests/` | tests of the measurement code and the model, the cal bench spreads that the model draws use (`tests/cases/`), planted faults (`tests/faults/`) |
 | `doc/` | design review table, design notes, layout pictures |
