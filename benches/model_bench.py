@@ -104,7 +104,7 @@ def stage_nodeset(reference):
     return settle.nodeset_lines(renamed)
 
 
-def cell_groups(netlist, root):
+def cell_groups(netlist):
     """Q3 and Q4 unit devices of each cell in the stage bench, found by their nodes."""
     subcircuits = headroom.read_subcircuits([netlist])
     groups = {}
@@ -328,7 +328,7 @@ def main():
         log("converter block bench, codes 0, 16 and 31")
         converter_states, reference = run_converter(root, folder, header, netlist)
         log("stage block bench: steering sweep and two-ports at 4 GHz")
-        groups = cell_groups(netlist, root)
+        groups = cell_groups(netlist)
         sweep_vd, sweep, figures, stage_points = run_stages(root, folder, header, netlist, converter_states,
                                                             reference, groups)
         log("detector block bench: taps at 4 GHz, powered down")
