@@ -2016,8 +2016,10 @@ Gain model
 
 The model bench (``signoff sim signoff/almgain.toml model --corner CORNER``, row model_match) runs
 three block benches at the corner, builds the model from them, and at tt compares it with the
-whole chip in the 27 states of the ac sweep. Its figures are in README. Each entry below is a
-distance between model and chip that was met while the model was built, at tt, with its cause.
+whole chip in the 27 states of the ac sweep. Its figures are in README. The converter is fitted
+at the same 27 states that are compared, and the stages at 8 of them, so between those control
+voltages the agreement rests on the equations alone. Each entry below is a distance between model
+and chip that was met while the model was built, at tt, with its cause.
 
 Steering law with VT alone
    The law Vd = VT ln(a / (1 - a)) + Iu RE (2a - 1) fitted the stage bench's DC split with
