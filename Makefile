@@ -2,7 +2,7 @@
 
 CONFIG ?= signoff/almgain.toml
 CORNER ?= tt
-BENCHES := cal ac wake headroom compress supply startup loop logic flow
+BENCHES := cal ac wake headroom compress supply startup loop logic flow model
 BLOCK_BENCHES := converter detector noise selfheat logic_power unit_cell_1 unit_cell_2 cal_settle cal_ratio rewake_bias
 CROSSING_BENCHES := startup loop supply converter headroom detector unit_cell_1 unit_cell_2
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,passive_slow,passive_fast
@@ -13,7 +13,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PLOT_VALUES ?= build/signoff/almgain/spec/values.csv
 PLOT_WAKE := build/plots/wake/spec/wake/tt/wake.txt
 
-.PHONY: all setup rtl layout extract layout-png plots test signoff pending crossings cal-crossings cal-pilot rf-tables rf-tables-all clean $(BENCHES) $(BLOCK_BENCHES)
+.PHONY: all setup rtl layout extract layout-png plots test signoff pending crossings cal-crossings cal-pilot rf-tables rf-tables-all model-draws clean $(BENCHES) $(BLOCK_BENCHES)
 
 all: rtl layout extract
 
@@ -100,6 +100,17 @@ plots: setup $(PLOT_WAKE) layout-png
 
 $(PLOT_WAKE): setup rtl extract
 	signoff sim $(CONFIG) wake --corner tt --out build/plots/wake
+
+# Calibrate many mismatch draws of the model at each corner, from the model bench's parameters
+# signoff sim reports model_match as not measured at slow_cold and fast_hot, where the bench does not
+# compare the whole chip, so its exit status is not used; draws.py fails unless every corner gave
+# its parameters.
+model-draws: setup rtl extract
+	rm -rf build/model-draws
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/model-draws/$$corner || true; \
+	done
+	python3 model/draws.py tests/cases/cal_spread.toml build/model-draws
 
 # Run the whole sign-off
 signoff: setup rtl layout extract
