@@ -24,6 +24,10 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, one block a
 wire loads. The calibration logic is synthesisable SystemVerilog (`rtl/cal_logic.sv`) and runs in
 ngspice through d_cosim on Icarus, behind the kit's standard cells.
 
+The datasheet (`doc/datasheet.rst`) is the user's guide: ports, operating conditions, results
+at every corner, gain error before and after calibration, S-parameters for array tiles, noise and
+the layout, with its main curves.
+
 ## Results
 
 Every figure below comes from the whole CI run of commit b1566da (`.ci/run` on a clean clone with
@@ -216,4 +220,4 @@ Both install the Python packages in `requirements.txt` and build the cosimulated
 | `layout/` | the KLayout script that draws both unit cells, and the one that draws their pictures |
 | `signoff/` | `almgain.toml`, the locked `almgain.limits.toml`, the unit cells' `unit_cell_1.toml` and `unit_cell_2.toml`, `pending` |
 | `tests/` | tests of the measurement code and the model, the cal bench spreads that the model draws use (`tests/cases/`), planted faults (`tests/faults/`) |
-| `doc/` | design review table, design notes, layout pictures |
+| `doc/` | datasheet, design review table, design notes, the datasheet's plots and their generator `plots.py` (`make plots`), layout pictures |
