@@ -252,8 +252,10 @@ README's results table names, unless a run is named in the row.
      - medium
      - Base stopper of cell 1 halved to 25 ohm (-0.28 dB). Q1 of cell 1 as two units (-0.45 dB)
        needs the replica follower rescaled and is not applied.
-     - ``make noise`` at three corners: NF 15.9 to 16.2 dB, contributors in the design notes.
-       Closed as recorded.
+     - ``make noise`` at three corners: NF 15.9 to 16.2 dB, contributors in the design notes. On
+       4520d64 it gives 16.03, 16.05 and 16.05 dB at 4 GHz at tt, slow_cold and fast_hot, which
+       the datasheet states with the contributors, and the model bench prints the same path's
+       NF (15.99 dB at tt). Closed as recorded.
    * - RV-10
      - The detector block bench and the logic power bench ran from a private configuration.
      - low
