@@ -40,7 +40,7 @@ XRterm b1 vb1 gnd rppd w=20u l=3.5u                 ; 50 ohm termination
 * stage 1
 X1 b1 o1 vsteer_p vsteer_n vcc gnd unit_cell_1
 XRL1 vcc l1 gnd rppd w=4u l=3.6u                    ; 250 ohm sets most of the gain
-XL1 l1 o1 peaking_inductor l=1.5n                 ; centres the 12 GHz gain between slow_cold droop and fast_hot peaking
+XL1 l1 o1 peaking_inductor l=1.38n                ; sets 12 GHz between the slow_cold droop and the fast_cold peaking
 
 * interstage
 XCc o1 b2 cap_cmim w=40u l=40u                      ; 2.4 pF
