@@ -1471,6 +1471,126 @@ without the new switches in bias_ptat (every method fails, transient included); 
 74.3 and 61.1 degrees in the table above are from before the loop bench's 1 Gohm shunt and Rs1
 in rsil.
 
+Peaking at fast_cold and fast_hot_low
+   On the tree of 0085d42 the ac bench gave 1.665 dB of flatness at fast_cold and 1.521 dB at
+   fast_hot_low, both over the 1.5 dB row, because the gain at 12 GHz rose 1.66 and 1.50 dB
+   above its 4 GHz value (the figures of 1.635 and 1.490 dB in Operating points at the crossings
+   are from an earlier tree). L1 was shortened from 1.5 to 1.38 nH, which takes about 0.2 dB off
+   the 12 GHz peaking at both crossings and adds about 0.13 dB to the droop at slow_cold. The
+   gain at 4 GHz falls with L1 as well, by 0.037 dB per 0.1 nH at every corner, so the
+   calibration's centring moves by about a fifth of a mean trim step (0.21 dB at slow_cold to
+   0.27 dB at fast_hot). 1.38 nH is the shortest L1 that keeps this shift under 0.05 dB. A
+   shorter L1 trades the two ends more evenly but moves the 4 GHz gain further, and L2 moves the
+   4 GHz gain more for the same change at 12 GHz. The table gives the values that were tried, from
+   copies of the ac decks at vctrl 0 V and codes 0, 16 and 31 that start from the operating
+   points of the bench runs on 0085d42 (schematic cells at fast_cold, extracted at slow_cold).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - change
+        - flatness at fast_cold (dB)
+        - flatness at slow_cold (dB)
+        - gain at 4 GHz, code 16, slow_cold (dB)
+      * - none (L1 1.5 nH, L2 0.45 nH)
+        - 1.665
+        - 1.112
+        - 7.557
+      * - L1 1.4 nH
+        - 1.502
+        - 1.219
+        - 7.520
+      * - L1 1.38 nH (kept)
+        - 1.469
+        - 1.240
+        - 7.513
+      * - L1 1.35 nH
+        - 1.421
+        - 1.273
+        - 7.502
+      * - L1 1.3 nH
+        - 1.340
+        - 1.327
+        - 7.484
+      * - L2 0.4 nH
+        - 1.470
+        - 1.269
+        - 7.510
+      * - L2 0.35 nH
+        - 1.271
+        - 1.427
+        - 7.465
+
+   The ac bench on fd9b218 (``signoff sim signoff/almgain.toml ac --corner tt,slow_cold,fast_hot``
+   on the extracted unit cells, and ``signoff sim benches/blocks.toml ac`` at the crossings on
+   the schematic cells) gives the figures below. The before column is the same bench on 0085d42
+   at tt, slow_cold, fast_hot, fast_cold and fast_hot_low, and a copy of the decks at vctrl 0 V
+   with L1 at 1.5 nH at the other crossings. Every state of every run converged by the first
+   method except at slow_hot, where all 27 needed the second plain-Newton try, as before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - flatness before (dB)
+        - flatness after (dB)
+        - gain at 4 GHz, code 16, before and after (dB)
+        - gain_range after (dB)
+        - input_rl after (dB)
+      * - tt
+        - 0.131
+        - 0.188
+        - 9.619, 9.573
+        - 35.73
+        - 10.98
+      * - slow_cold
+        - 1.112
+        - 1.240
+        - 7.557, 7.513
+        - 29.37
+        - 11.89
+      * - fast_hot
+        - 1.107
+        - 0.919
+        - 11.443, 11.395
+        - 39.04
+        - 9.84
+      * - fast_cold
+        - 1.665
+        - 1.469
+        - 10.398, 10.352
+        - 43.77
+        - 9.78
+      * - fast_hot_low
+        - 1.521
+        - 1.327
+        - 11.135, 11.089
+        - 39.45
+        - 9.85
+      * - slow_hot
+        - 0.737
+        - 0.873
+        -
+        - 30.51
+        - 11.94
+      * - passive_slow
+        - 0.080
+        - 0.226
+        -
+        - 46.51
+        - 11.93
+      * - passive_fast
+        - 1.222
+        - 1.031
+        -
+        - 25.13
+        - 9.79
+
+   gain_range and input_rl moved by under 0.01 dB at every corner. The gain at 4 GHz at code 16
+   fell by 0.046, 0.044 and 0.048 dB at tt, slow_cold and fast_hot. The cal, wake, compress and
+   RF-table benches were not rerun with the new L1. fast_cold keeps 0.03 dB of margin, and a
+   wider one needs a peaking whose height follows the transistors less.
+
 Calibration timing
 ------------------
 
@@ -1987,7 +2107,8 @@ Flatness at fast_cold
    than today (a smaller L1) would put both near 1.39 dB, inside the row with about 0.1 dB to
    spare. L1 sits in ``circuits/almgain.spice`` and was not changed here. A wider margin needs a
    peaking whose height follows the transistors less, for example a damping resistor in series
-   with each peaking inductor.
+   with each peaking inductor. L1 is now 1.38 nH (see Peaking at fast_cold and fast_hot_low in
+   Crossings).
 
 .. list-table:: ac bench at the crossings (benches/blocks.toml, schematic cells)
    :header-rows: 1

@@ -230,7 +230,8 @@ README's results table names, unless a run is named in the row.
        and 31, each with its own operating point from six option sets. loop: selft = 0 on the
        bench's diode loads.
      - ac in the CI run of b1566da on the extracted cells: flatness 0.13, 1.11 and 1.11 dB,
-       input return loss 11.0, 11.9 and 9.84 dB over all 27 states. loop: 78.3, 81.2 and
+       input return loss 11.0, 11.9 and 9.84 dB over all 27 states. With L1 at 1.38 nH the
+       flatness is 0.19, 1.24 and 0.92 dB (ac bench on fd9b218). loop: 78.3, 81.2 and
        77.2 deg, cell_bias 61.3, 63.7 and 57.6 deg (the deck keeps its gmin and 1 Gohm shunt,
        see RV-11). supply: 1.71, 1.53 and 2.05 uA disabled at 85 C. Closed.
    * - RV-7
@@ -339,8 +340,9 @@ run that README's results table names, unless a run is named in the row.
        fast_cold, where the detector's cascodes read 0.470 V. slow_hot needs the second try in 10
        of 19 states. The loop deck starts from the mean of four corners' operating points and
        converges by Newton alone at tt, fast_cold, fast_hot_low and both passive crossings, and
-       still needs its aids at slow_cold, fast_hot and slow_hot. The ac bench gives 1.635 dB of
-       flatness at fast_cold, a load peaking. Open (pending rows of the crossings and the loop).
+       still needs its aids at slow_cold, fast_hot and slow_hot. L1 at 1.38 nH brings the ac
+       bench's flatness at fast_cold from 1.665 to 1.469 dB and at fast_hot_low from 1.521 to
+       1.327 dB (schematic cells, fd9b218). Open (pending rows of the crossings and the loop).
    * - RV-12
      - The search waited 6 cycles and gave each bit 2, so done came 0.57 us after en.
      - medium

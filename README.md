@@ -43,7 +43,7 @@ cells' own rows simulate their extracted layouts. Rows that are not met stand in
 | idd_off: disabled current at 85 C, logic as routed standard cells (`signoff sim` before the CI run, see below) | at most 10 uA | 2.92 uA | 2.35 uA | 4.89 uA | met |
 | bias_start: enable to PTAT current within 2% | at most 20 ns | 7.91 ns | 12.0 ns | 8.10 ns | met |
 | bias_ramp: current after a 10 us supply ramp | 0.98 to 1.02 | 1.00 | 1.00 | 1.00 | met |
-| flatness, 2 to 12 GHz at maximum gain | at most 1.5 dB | 0.13 dB | 1.11 dB | 1.11 dB | met |
+| flatness, 2 to 12 GHz at maximum gain (ac bench on fd9b218, L1 1.38 nH) | at most 1.5 dB | 0.19 dB | 1.24 dB | 0.92 dB | met |
 | gain_range at 8 GHz | at least 20 dB | 35.7 dB | 29.4 dB | 39.0 dB | met |
 | input_rl, 2 to 12 GHz, every gain state | at least 8 dB | 11.0 dB | 11.9 dB | 9.84 dB | met |
 | bias_loop: phase margin | at least 45 deg | 78.3 deg | 81.2 deg | 77.2 deg | met |
