@@ -684,6 +684,53 @@ Hot powered-down HBTs
    all three terminals of each cut-off device, or the collector in place of the emitter, did not
    help (ac state at code 0 and vctrl 0 V, slow_hot). The case is open (pending).
 
+Follower pair in power-down at fast_hot
+   The headroom bench's power-down state at fast_hot converges only with the fourth method (gmin
+   stepping with the 1e-10 gmin and the 10 Gohm shunt), 1 of 19 states (``signoff sim
+   signoff/almgain.toml headroom --corner fast_hot`` on fd9b218, extracted cells). The log of its
+   first method flags two nodes, the follower emitters e1 of both unit cells, which swing between
+   1.45 mV and 0.5 uV in cell 1 and between 2.79 mV and -0.3 uV in cell 2. Neither node floats.
+   e1 has 600 ohm (cell 1) or 300 ohm (cell 2) to gnd and 25 ohm to the bases of Q2.
+
+   A deck of cell 1's Q1 and one Q2 unit alone, with Rc1, R1, Rb2 and Re, the base through 50 ohm
+   to gnd and Q2's collector through 1 Mohm to vcc, cycles in the same way at fast_hot without
+   any nodeset. It converges at tt and slow_cold, and at fast_hot without either transistor. With
+   the fast_hot models at 27 C, or with the typical HBT models, it still fails, and with the base
+   resistor at 10, 100 ohm or 100 kohm it converges, at 0.01 ohm or 1 kohm it does not. The cycle
+   is therefore Newton on the npn13G2 model (VBIC) in this pair near zero bias, with 2.2 to 2.6 V
+   of reverse bias on both collector junctions, and it turns on the exact resistor values rather
+   than on a missing path. Three mends were tried and none was kept. The devices of attempts 1
+   and 2 were placed at the end of their subcircuits, and since they were taken out again, the
+   mismatch draws of the cal bench are as before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - change
+        - power-down state at fast_hot
+      * - 1
+        - 2.7 Mohm of rhigh (0.5 by 1000 um) from the shared emitter s of Q3 and Q4 to vsteer_p
+          in both unit cells, the path that Operating points above left out. s sits at 2.62 and
+          2.31 V in power-down, against 2.25 V without it.
+        - method 4, e1 swings by 1.45 and 2.79 mV; 1.424 and 0.516 V (headroom bench on the
+          schematic cells, ``--schematic``, because the drawn cells lack the resistor)
+      * - 2
+        - hv NMOS switches (1 by 0.45 um, gate en_hv_b) from b1 and b2 to gnd in almgain_core,
+          where both nodes already sit within 0.5 uV of gnd in power-down
+        - method 4, swings unchanged; 1.424 and 0.515 V (headroom bench, extracted cells)
+      * - 3
+        - other nodeset rules, in copies of the state's first-method deck: s, e2b, the follower
+          bases b1 and b2, or c1 left free in turn; every node of both cells free; no nodeset at
+          all; e1 held and the follower bases free
+        - every choice fails; with e1 held and b1 and b2 free, cell 2 converges and b1 of cell 1
+          swings instead
+
+   Without the mends the bench gives 1.424 and 0.515 V at fast_hot with the state at method 4
+   (run above). A mend would have to move the pair's bias in power-down inside the drawn cells,
+   which costs current or layout, or change the first method for every state, and neither is made.
+   The case stays open (pending).
+
 Disabled current
 ----------------
 
@@ -1589,7 +1636,10 @@ Peaking at fast_cold and fast_hot_low
    gain_range and input_rl moved by under 0.01 dB at every corner. The gain at 4 GHz at code 16
    fell by 0.046, 0.044 and 0.048 dB at tt, slow_cold and fast_hot. The cal, wake, compress and
    RF-table benches were not rerun with the new L1. fast_cold keeps 0.03 dB of margin, and a
-   wider one needs a peaking whose height follows the transistors less.
+   wider one needs a peaking whose height follows the transistors less. The series resistance of
+   the shorter L1 is 0.4 ohm lower, and the headroom bench on fd9b218 (extracted cells) gives
+   1.345 and 0.591 V at tt, 1.325 and 0.562 V at slow_cold and 1.424 and 0.515 V at fast_hot,
+   with 0, 0 and 1 of 19 states at a later method, as before.
 
 Calibration timing
 ------------------

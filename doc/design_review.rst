@@ -332,7 +332,7 @@ run that README's results table names, unless a run is named in the row.
        hand-over leaves free the nodes that held Newton at its nodeset (MIM series nodes,
        thermal and substrate nodes, the emitter of a cut-off HBT). Plain Newton with no gmin
        aid or shunt is the first method, and the earlier six stay as reported fallbacks.
-     - ac and headroom benches print the count of later methods: 0 of 27 ac states at every corner, and 0, 0 and 1 of 19 headroom states (power-down at fast_hot needs the third method) at tt, slow_cold and fast_hot, in 127 to 166 s and 202 to 241 s of ngspice CPU a corner, against 9 min 41 s and 40 min 47 s for the ac bench before. Open: the headroom
+     - ac and headroom benches print the count of later methods: 0 of 27 ac states at every corner, and 0, 0 and 1 of 19 headroom states (power-down at fast_hot, which needs the fourth method on fd9b218 after three recorded attempts, see the design notes) at tt, slow_cold and fast_hot, in 127 to 166 s and 202 to 241 s of ngspice CPU a corner, against 9 min 41 s and 40 min 47 s for the ac bench before. Open: the headroom
        bench had no figure at slow_hot and read 0.400 V in the detector's sink units at
        fast_hot_low. A second plain-Newton try with the cut-off cascodes' collectors free, a
        shorter settle step where the first stalls, and the detector's string moved (XRfoot 11.2
