@@ -230,7 +230,8 @@ README's results table names, unless a run is named in the row.
        and 31, each with its own operating point from six option sets. loop: selft = 0 on the
        bench's diode loads.
      - ac in the CI run of b1566da on the extracted cells: flatness 0.13, 1.11 and 1.11 dB,
-       input return loss 11.0, 11.9 and 9.84 dB over all 27 states. loop: 78.3, 81.2 and
+       input return loss 11.0, 11.9 and 9.84 dB over all 27 states. With L1 at 1.38 nH the
+       flatness is 0.19, 1.24 and 0.92 dB (ac bench on fd9b218). loop: 78.3, 81.2 and
        77.2 deg, cell_bias 61.3, 63.7 and 57.6 deg (the deck keeps its gmin and 1 Gohm shunt,
        see RV-11). supply: 1.71, 1.53 and 2.05 uA disabled at 85 C. Closed.
    * - RV-7
@@ -333,7 +334,7 @@ run that README's results table names, unless a run is named in the row.
        hand-over leaves free the nodes that held Newton at its nodeset (MIM series nodes,
        thermal and substrate nodes, the emitter of a cut-off HBT). Plain Newton with no gmin
        aid or shunt is the first method, and the earlier six stay as reported fallbacks.
-     - ac and headroom benches print the count of later methods: 0 of 27 ac states at every corner, and 0, 0 and 1 of 19 headroom states (power-down at fast_hot needs the third method) at tt, slow_cold and fast_hot, in 127 to 166 s and 202 to 241 s of ngspice CPU a corner, against 9 min 41 s and 40 min 47 s for the ac bench before. Open: the headroom
+     - ac and headroom benches print the count of later methods: 0 of 27 ac states at every corner, and 0, 0 and 1 of 19 headroom states (power-down at fast_hot, which needs the fourth method on fd9b218 after three recorded attempts, see the design notes) at tt, slow_cold and fast_hot, in 127 to 166 s and 202 to 241 s of ngspice CPU a corner, against 9 min 41 s and 40 min 47 s for the ac bench before. Open: the headroom
        bench had no figure at slow_hot and read 0.400 V in the detector's sink units at
        fast_hot_low. A second plain-Newton try with the cut-off cascodes' collectors free, a
        shorter settle step where the first stalls, and the detector's string moved (XRfoot 11.2
@@ -341,8 +342,9 @@ run that README's results table names, unless a run is named in the row.
        fast_cold, where the detector's cascodes read 0.470 V. slow_hot needs the second try in 10
        of 19 states. The loop deck starts from the mean of four corners' operating points and
        converges by Newton alone at tt, fast_cold, fast_hot_low and both passive crossings, and
-       still needs its aids at slow_cold, fast_hot and slow_hot. The ac bench gives 1.635 dB of
-       flatness at fast_cold, a load peaking. Open (pending rows of the crossings and the loop).
+       still needs its aids at slow_cold, fast_hot and slow_hot. L1 at 1.38 nH brings the ac
+       bench's flatness at fast_cold from 1.665 to 1.469 dB and at fast_hot_low from 1.521 to
+       1.327 dB (schematic cells, fd9b218). Open (pending rows of the crossings and the loop).
    * - RV-12
      - The search waited 6 cycles and gave each bit 2, so done came 0.57 us after en.
      - medium
