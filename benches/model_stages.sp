@@ -56,7 +56,7 @@ XCd2c vb2c 0 cap_cmim w=58u l=58u
 XRterm1 b1s vb1s 0 rppd w=20u l=3.5u
 X1s b1s o1s vsteer_p1 vsteer_n1 vcc 0 unit_cell_1
 XRL1s vcc l1s 0 rppd w=4u l=3.6u
-XL1s l1s o1s peaking_inductor l=1.5n
+XL1s l1s o1s peaking_inductor l=1.38n
 XCw1s o1s 0 cparasitic c=20f
 Cport_s1a b1s port_s1a 1
 Vport_s1a port_s1a 0 dc 0 ac 1
@@ -100,7 +100,7 @@ XCinc rf_inc b1c cap_cmim w=73u l=73u
 XRterm1c b1c vb1c 0 rppd w=20u l=3.5u
 X1c b1c o1c vsteer_pc vsteer_nc vcc 0 unit_cell_1
 XRL1c vcc l1c 0 rppd w=4u l=3.6u
-XL1c l1c o1c peaking_inductor l=1.5n
+XL1c l1c o1c peaking_inductor l=1.38n
 XCw1c o1c 0 cparasitic c=20f
 XCcc o1c b2c cap_cmim w=40u l=40u
 XRb2c b2c vb2c 0 rppd w=1u l=4u

@@ -2382,6 +2382,13 @@ Planted fault
    while the chip loses 1.9 dB at code 16 and vctrl 0 V. The model bench on a patched copy of
    b1d517a at tt gave error_db = 2.076 dB against 0.244 dB, so model_match fails.
 
+Stage copies after the L1 change
+   The stage bench's copies of the loads (``benches/model_stages.sp``) are typed in from the top
+   netlist, so L1 went from 1.5 to 1.38 nH there as well when the top netlist changed. The model
+   bench at tt on the merged tree then gave error_db = 0.242 dB, and on a patched copy with the
+   planted fault 2.101 dB (``signoff sim signoff/almgain.toml model --corner tt``, extracted unit
+   cells). A change to the top netlist's passives must be carried into those copies by hand.
+
 The model bench at slow_cold and fast_hot prints linearity_db and the model's own figures but no
 error_db, because the chip is compared at tt alone, and ``signoff sim`` at those corners reports
 model_match as not measured. ``make model-draws`` therefore does not use the exit status of
