@@ -611,15 +611,14 @@ Newton held at the nodeset
    by plain Newton in about 2.5 s of CPU, against 20 to 40 s with source stepping before.
 
 Loop bench operating point
-   The loop bench has no settle transient to start from, and each of its two PTAT copies also
-   has a zero-current operating point. Plain Newton fails from its start at tt. Without the
-   1e-10 gmin and the 1 Gohm shunt, ngspice's dynamic gmin stepping converges at tt but every
-   method fails at slow_cold, transient included (loop bench, 17 s and 3 min of CPU). With them
-   it converges by gmin stepping at tt and by source stepping at slow_cold and fast_hot, in 8 to
+   The loop bench has no settle transient of the whole chip to start from, and each of its two
+   PTAT copies also has a zero-current operating point. Plain Newton fails from its start at tt.
+   Without the 1e-10 gmin and the 1 Gohm shunt, ngspice's dynamic gmin stepping converges at tt but
+   every method fails at slow_cold, transient included (loop bench, 17 s and 3 min of CPU). With
+   them it converges by gmin stepping at tt and by source stepping at slow_cold and fast_hot, in 8 to
    21 s. A static nodeset of both copies at their tt operating point left Newton held at the
-   nodeset at tt. The deck cannot count its own methods either, because a failed first try
-   prints an Error line, which the sign-off takes as a failed run. The loop bench therefore keeps
-   its aids and ngspice's own sequence, and the case is open (pending).
+   nodeset at tt. The bench now wakes its own circuit first (see Loop bench from its settled wake
+   below).
 
 Operating point methods and their counts
    The ac and headroom benches start every state with plain Newton (gmin 1e-12, no shunt, no
@@ -1974,6 +1973,85 @@ Loop bench operating point at the crossings
 The rows at tt, slow_cold and fast_hot are from ``signoff sim signoff/almgain.toml loop --corner C``
 and the crossings from ``benches/blocks.toml``. The before column of the crossings is the table in
 Crossings above, and of tt, slow_cold and fast_hot the same command on the tree before this work.
+
+Loop bench from its settled wake
+   The fixed nodeset above was taken apart at slow_cold by replacing one group of nodes at a time
+   with the corner's own operating point and running plain Newton without the aids. No node lacked
+   a DC path. Newton failed for two reasons. In the bias_ptat copies, the core nodes na, nb, nb8
+   and ne were held at the mean of the corners, whose Vbe is about 0.1 V too small at -40 C. In the
+   cell_bias copies, the error amplifier outputs y1 and y2 were held at 1.64 V against 1.38 V at
+   slow_cold, where the 200 um output device is then nearly off. The set also held the start-up
+   logic nodes (ed, k2, kickb, kickdb) at the mean supply, 0.155 V above vcc at 2.375 V. Leaving
+   those nodes free, or setting each node a fixed drop below {vdd}, still failed at three to four
+   corners, because a held error amplifier input then drives y1 to a rail. With the aids and no
+   nodeset every corner converged to the same state, and a start forced high or low at vb1 and y1
+   reached it too, so the replica loops have one DC state. The PTAT core's zero-current state is
+   left by its start-up circuit at DC as in a wake. Nothing in the circuit was changed.
+
+   The loop bench is now a command bench (``benches/loop_command.py``) that wakes its own circuit,
+   as the ac bench wakes the chip. The supply, the steering bases and the vref load level ramp over
+   100 ns, both enables rise at 150 ns, and the transient runs to 450 ns. Its last point becomes the
+   nodeset under the ac bench's rules, and the ac bench's methods are tried in turn, plain Newton
+   with no gmin aid or shunt first. The bench prints the method and the count of later methods.
+   The steering bases must ramp with the supply, because held at their full level they stopped the
+   transient's first step in the unit cells' Q3 at fast_cold and both passive crossings.
+
+.. list-table:: Loop bench margins for bias_ptat and cell_bias (degrees), the method that found the operating point, and ngspice CPU
+   :header-rows: 1
+
+   * - corner
+     - before, fixed nodeset and aids
+     - after
+     - method after
+     - CPU after
+   * - tt
+     - 78.33, 61.28 (Newton)
+     - 78.34, 61.28
+     - 1, plain Newton
+     - 4 s
+   * - slow_cold
+     - 81.21, 63.74 (source stepping)
+     - 81.21, 63.74
+     - 1
+     - 5 s
+   * - fast_hot
+     - 77.22, 57.61 (source stepping)
+     - 77.23, 57.61
+     - 1
+     - 4 s
+   * - slow_hot
+     - 87.65, 60.44 (source stepping)
+     - 87.63, 60.44
+     - 3, the aids and source stepping
+     - 13 s
+   * - fast_cold
+     - 74.93, 60.24 (Newton)
+     - 74.97, 60.24
+     - 1
+     - 5 s
+   * - fast_hot_low
+     - 82.66, 56.22 (Newton)
+     - 82.65, 56.22
+     - 1
+     - 4 s
+   * - passive_slow
+     - 77.76, 67.42 (Newton)
+     - 77.78, 67.42
+     - 1
+     - 4 s
+   * - passive_fast
+     - 79.54, 56.09 (Newton)
+     - 79.54, 56.09
+     - 1
+     - 4 s
+
+The after column is from ``signoff sim signoff/almgain.toml loop`` (schematic of bias_ptat and
+cell_bias, extracted unit cells) and ``signoff sim benches/blocks.toml loop`` (schematic) on
+b8fd124. The margins moved by at most 0.04 degrees. At slow_hot plain Newton fails from the
+settled state and also from the operating point that the aids give, and the cell_bias copies alone
+reproduce it, with no node moving over the last iterations, so Newton is held at the nodeset as in
+Newton held at the nodeset above. Dynamic gmin stepping without the aids converges there too. That
+crossing is open (pending).
 
 Flatness at fast_cold
    The ac bench at fast_cold (``signoff sim benches/blocks.toml ac --corner fast_cold``,

@@ -92,7 +92,10 @@ corner). The headroom rows are the project's own: the highest collector-emitter 
 npn13G2 and the lowest of any conducting one, over codes 0, 16 and 31, vctrl 0, 1 and 2 V, cal
 high and low, and power-down. Every operating point of the ac bench and 56 of the headroom
 bench's 57 converge with plain Newton, no gmin aid and no shunt (the power-down state at fast_hot
-needs a later method). The disabled current counts the chip with its routed logic on the kit's
+needs a later method). The loop bench wakes its own copies of bias_ptat and cell_bias in a short
+transient and then finds its operating point from the settled state with plain Newton at the three
+corners, with margins within 0.01 degree of the table (`signoff sim` on b8fd124, design notes, Loop
+bench from its settled wake). The disabled current counts the chip with its routed logic on the kit's
 standard-cell transistors and the clock running (`benches/supply_off.sp`), from runs of the
 supply bench by `signoff sim` on the commit that added that deck, not from the CI run above. The
 flow row's slack at that commit is 0.381 ns slow and 0.105 ns fast. The unit cells measure 5070 um2 and 12600 um2 and carry 81.5 fF
