@@ -45,7 +45,7 @@ XRLv1 vcc cbv_o1 0 rppd w=4u l=3.6u
 XRov2 cbv_vd2 cbv_vb2 0 rppd w=4u l=0.3u
 XCdv2 cbv_vb2 0 cap_cmim w=58u l=58u
 XRbv cbv_b2 cbv_vb2 0 rppd w=1u l=4u
-XCcv cbv_o1 cbv_b2 cap_cmim w=40u l=40u
+XCcv cbv_o1 cbv_b2 cap_cmim w=34.6u l=34.6u
 XUv2 cbv_b2 cbv_o2 cb_sp cb_sn vcc 0 unit_cell_2
 XRLv2 vcc cbv_o2 0 rppd w=10u l=1.7u
 Rloadv cbv_o2 0 50
@@ -68,7 +68,7 @@ XRLi1 vcc cbi_o1 0 rppd w=4u l=3.6u
 XRoi2 cbi_vd2 cbi_vb2 0 rppd w=4u l=0.3u
 XCdi2 cbi_vb2 0 cap_cmim w=58u l=58u
 XRbi cbi_b2 cbi_vb2 0 rppd w=1u l=4u
-XCci cbi_o1 cbi_b2 cap_cmim w=40u l=40u
+XCci cbi_o1 cbi_b2 cap_cmim w=34.6u l=34.6u
 XUi2 cbi_b2 cbi_o2 cb_sp cb_sn vcc 0 unit_cell_2
 XRLi2 vcc cbi_o2 0 rppd w=10u l=1.7u
 Rloadi cbi_o2 0 50

@@ -84,7 +84,7 @@ XCin in_a in_b cap_cmim w=73u l=73u
 * interstage capacitor, o1 to b2
 Vport_cca cc_a 0 dc 0 ac 1
 Vport_ccb cc_b 0 dc 0 ac 0
-XCc cc_a cc_b cap_cmim w=40u l=40u
+XCc cc_a cc_b cap_cmim w=34.6u l=34.6u
 
 * output network, o2 to rf_out
 Vport_outa out_a 0 dc 0 ac 1
@@ -102,7 +102,7 @@ X1c b1c o1c vsteer_pc vsteer_nc vcc 0 unit_cell_1
 XRL1c vcc l1c 0 rppd w=4u l=3.6u
 XL1c l1c o1c peaking_inductor l=1.5n
 XCw1c o1c 0 cparasitic c=20f
-XCcc o1c b2c cap_cmim w=40u l=40u
+XCcc o1c b2c cap_cmim w=34.6u l=34.6u
 XRb2c b2c vb2c 0 rppd w=1u l=4u
 XCw2c b2c 0 cparasitic c=10f
 X2c b2c o2c vsteer_pc vsteer_nc vcc 0 unit_cell_2

@@ -48,7 +48,7 @@ XRterm b1 vb1 0 rppd w=20u l=3.5u
 X1 b1 o1 vsteer_p vsteer_n vcc 0 unit_cell_1
 XRL1 vcc l1 0 rppd w=4u l=3.6u
 XL1 l1 o1 peaking_inductor l=1.3n
-XCc o1 b2 cap_cmim w=40u l=40u
+XCc o1 b2 cap_cmim w=34.6u l=34.6u
 XRb2 b2 vb2 0 rppd w=1u l=4u
 
 * stage 2 and RF port 2
