@@ -43,7 +43,7 @@ XRL1 vcc l1 gnd rppd w=4u l=3.6u                    ; 250 ohm sets most of the g
 XL1 l1 o1 peaking_inductor l=1.5n                 ; centres the 12 GHz gain between slow_cold droop and fast_hot peaking
 
 * interstage
-XCc o1 b2 cap_cmim w=34.6u l=34.6u                  ; 1.8 pF, so that b2 settles within 3 ns of vb2 at wake
+XCc o1 b2 cap_cmim w=34.6u l=34.6u                  ; 1.8 pF, so that b2 settles behind vb2 within the wake budget
 XRb2 b2 vb2 gnd rppd w=1u l=4u                      ; 1.1 kohm
 
 * stage 2 and output

@@ -164,9 +164,93 @@ Bias error 50 ns after a re-enable
         - -4.78, -7.04
         - -0.003, -0.008
 
-   At slow_cold cell 2's base is still 7.04 mV low at code 31, over the 6 mV of the budget,
-   although t_rewake there is 42.4 ns against 50 ns in the wake bench. That node is not mended
-   (pending, rewake_bias_error).
+   At slow_cold cell 2's base was still 7.04 mV low at code 31, over the 6 mV of the budget,
+   although t_rewake there was 42.4 ns against 50 ns in the wake bench (CI run of b1566da).
+
+Stage 2 base behind the interstage capacitor (rewake_bias_error)
+   A copy of the rewake_bias deck that also saves o1 shows what is slow. vb2 slews from about 12 ns
+   to about 38 ns after en at slow_cold and is within 1 mV at 50 ns. b2 follows it through Rb2
+   while Cc swings from about 2.4 V in power-down (o1 at vcc, b2 at gnd) to its enabled level, so
+   b2 lags vb2 by about 600 mV at 30 ns, by 112 mV (code 0) and 163 mV (code 31) at 40 ns, and by
+   4.1 and 6.0 mV at 50 ns. That is a time constant of about 3 ns, (Rb2 + RL1) Cc at the slow
+   corner, in cascade with vb2's own settling, and b2 has only the 12 ns after vb2 stops to settle.
+   Code 31 is
+   worse because o1 settles lower there, so Cc swings further. Three fixes were tried at slow_cold
+   (rewake_bias deck, schematic cells):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - b2 error at codes 0 and 31 (mV)
+        - result
+      * - PMOS switch (20 um) across Rb2, its gate en_hv through rhigh (44 um) on 490 fF
+        - -0.33, -1.93
+        - vb2 -1.63 and -2.36 mV, and the gate still at 0.83 V at 50 ns, so the switch still loads
+          the stage 2 input when the gain is read
+      * - the same gate with rhigh of 22 um
+        - -4.65, -7.00
+        - the switch opens at about 30 ns, before vb2 has settled
+      * - a sharp gate (rhigh of 17.5 um on 490 fF from en_hv_b, reset in power-down, and an
+          inverter), opening at about 42 ns
+        - +3.89, +4.31
+        - b2 follows vb2's overshoot and the opening kicks it by up to 48 mV at 45 ns, and the
+          opening time moves with rhigh and the inverter threshold at each corner
+      * - Cc cut from 2.4 to 1.8 pF (34.6 um), Rb2 kept
+        - -2.07, -3.39
+        - kept
+
+   The switch was not kept, because its timing has to follow vb2's slew at every corner and it
+   holds the gain down while it conducts. The smaller Cc shortens the time constant to about
+   2.3 ns. cell 2's input capacitance is small against Cc, so the stage's gain moves little, and
+   the high-pass corner stays far below 2 GHz. The copies of the interstage network in the loop,
+   noise, self-heating and model stage benches carry the same 1.8 pF.
+
+   .. list-table:: Cc of 2.4 pF and of 1.8 pF
+      :header-rows: 1
+
+      * - figure
+        - 2.4 pF
+        - 1.8 pF
+      * - b2 error at 50 ns, codes 0 and 31, slow_cold (mV)
+        - -4.78, -7.04
+        - -2.07, -3.39
+      * - vb2 error at 50 ns, slow_cold (mV)
+        - -0.71, -1.05
+        - -0.96, -1.40
+      * - worst error at 50 ns, tt and fast_hot (mV)
+        - 0.12, 0.008
+        - 0.083, 0.008
+      * - t_rewake, slow_cold (ns)
+        - 42.4 (CI run of b1566da)
+        - 40.45
+      * - flatness, tt and slow_cold (dB)
+        - 0.1314, 1.1116
+        - 0.1327, 1.1104
+      * - gain_range at 8 GHz, tt and slow_cold (dB)
+        - 35.733, 29.375
+        - 35.733, 29.375
+      * - input_rl, tt and slow_cold (dB)
+        - 10.983, 11.887
+        - 10.983, 11.887
+      * - gain at 4 GHz, code 16, vctrl 0 V, tt and slow_cold (dB)
+        - 9.6187, 7.5565
+        - 9.6041, 7.5423
+      * - noise figure at 4 GHz, tt (dB)
+        - 16.030
+        - 16.031
+      * - loop margins, bias_ptat and cell_bias, tt (degrees)
+        - 78.34, 61.28
+        - 78.34, 61.28
+
+   The rewake_bias figures are from ``signoff sim benches/blocks.toml rewake_bias`` (schematic
+   cells), the ac figures from ``signoff sim signoff/almgain.toml ac`` (extracted unit cells) and
+   t_rewake from ``signoff sim signoff/almgain.toml wake --corner slow_cold`` (extracted unit
+   cells), all on aa4be50, where the wake bench also gave 9.38 dB at the pilot (code 26) and t_cal
+   of 0.434 us. The 2.4 pF column is from the same commands on 0bf0d8b (rewake_bias at slow_cold)
+   and c7e084d (ac), with tt and fast_hot from the table above. The noise figure is from the noise
+   block bench (schematic) on c7e084d and ef1c16b, and the loop margins from the loop bench on
+   b8fd124 and ef1c16b, which gave the same margins at every corner and crossing.
 
 Operating point of the enabled chip (continued)
    With the names fixed, source stepping still failed while the powered-down detector's inner

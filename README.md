@@ -95,7 +95,11 @@ bench's 57 converge with plain Newton, no gmin aid and no shunt (the power-down 
 needs a later method). The loop bench wakes its own copies of bias_ptat and cell_bias in a short
 transient and then finds its operating point from the settled state with plain Newton at the three
 corners, with margins within 0.01 degree of the table (`signoff sim` on b8fd124, design notes, Loop
-bench from its settled wake). The disabled current counts the chip with its routed logic on the kit's
+bench from its settled wake). The interstage capacitor Cc was cut from 2.4 to 1.8 pF after the CI
+run, so that cell 2's base is within 3.4 mV of its level 50 ns after a re-enable at slow_cold
+(7.0 mV before). On aa4be50 `signoff sim` gives t_rewake of 40.45 ns at slow_cold and moves
+flatness, gain_range, input_rl and the gain at 4 GHz by at most 0.015 dB at tt and slow_cold
+(design notes, Stage 2 base behind the interstage capacitor). The disabled current counts the chip with its routed logic on the kit's
 standard-cell transistors and the clock running (`benches/supply_off.sp`), from runs of the
 supply bench by `signoff sim` on the commit that added that deck, not from the CI run above. The
 flow row's slack at that commit is 0.381 ns slow and 0.105 ns fast. The unit cells measure 5070 um2 and 12600 um2 and carry 81.5 fF
