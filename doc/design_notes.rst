@@ -251,6 +251,8 @@ Stage 2 base behind the interstage capacitor (rewake_bias_error)
    and c7e084d (ac), with tt and fast_hot from the table above. The noise figure is from the noise
    block bench (schematic) on c7e084d and ef1c16b, and the loop margins from the loop bench on
    b8fd124 and ef1c16b, which gave the same margins at every corner and crossing.
+   The model bench at tt on ef1c16b gives model_match 0.244 dB and db_linearity 0.778 dB, as
+   before.
 
 Operating point of the enabled chip (continued)
    With the names fixed, source stepping still failed while the powered-down detector's inner
