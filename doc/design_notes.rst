@@ -164,9 +164,95 @@ Bias error 50 ns after a re-enable
         - -4.78, -7.04
         - -0.003, -0.008
 
-   At slow_cold cell 2's base is still 7.04 mV low at code 31, over the 6 mV of the budget,
-   although t_rewake there is 42.4 ns against 50 ns in the wake bench. That node is not mended
-   (pending, rewake_bias_error).
+   At slow_cold cell 2's base was still 7.04 mV low at code 31, over the 6 mV of the budget,
+   although t_rewake there was 42.4 ns against 50 ns in the wake bench (CI run of b1566da).
+
+Stage 2 base behind the interstage capacitor (rewake_bias_error)
+   A copy of the rewake_bias deck that also saves o1 shows what is slow. vb2 slews from about 12 ns
+   to about 38 ns after en at slow_cold and is within 1 mV at 50 ns. b2 follows it through Rb2
+   while Cc swings from about 2.4 V in power-down (o1 at vcc, b2 at gnd) to its enabled level, so
+   b2 lags vb2 by about 600 mV at 30 ns, by 112 mV (code 0) and 163 mV (code 31) at 40 ns, and by
+   4.1 and 6.0 mV at 50 ns. That is a time constant of about 3 ns, (Rb2 + RL1) Cc at the slow
+   corner, in cascade with vb2's own settling, and b2 has only the 12 ns after vb2 stops to settle.
+   Code 31 is
+   worse because o1 settles lower there, so Cc swings further. Three fixes were tried at slow_cold
+   (rewake_bias deck, schematic cells):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - b2 error at codes 0 and 31 (mV)
+        - result
+      * - PMOS switch (20 um) across Rb2, its gate en_hv through rhigh (44 um) on 490 fF
+        - -0.33, -1.93
+        - vb2 -1.63 and -2.36 mV, and the gate still at 0.83 V at 50 ns, so the switch still loads
+          the stage 2 input when the gain is read
+      * - the same gate with rhigh of 22 um
+        - -4.65, -7.00
+        - the switch opens at about 30 ns, before vb2 has settled
+      * - a sharp gate (rhigh of 17.5 um on 490 fF from en_hv_b, reset in power-down, and an
+          inverter), opening at about 42 ns
+        - +3.89, +4.31
+        - b2 follows vb2's overshoot and the opening kicks it by up to 48 mV at 45 ns, and the
+          opening time moves with rhigh and the inverter threshold at each corner
+      * - Cc cut from 2.4 to 1.8 pF (34.6 um), Rb2 kept
+        - -2.07, -3.39
+        - kept
+
+   The switch was not kept, because its timing has to follow vb2's slew at every corner and it
+   holds the gain down while it conducts. The smaller Cc shortens the time constant to about
+   2.3 ns. cell 2's input capacitance is small against Cc, so the stage's gain moves little, and
+   the high-pass corner stays far below 2 GHz. The copies of the interstage network in the loop,
+   noise, self-heating and model stage benches carry the same 1.8 pF.
+
+   .. list-table:: Cc of 2.4 pF and of 1.8 pF
+      :header-rows: 1
+
+      * - figure
+        - 2.4 pF
+        - 1.8 pF
+      * - b2 error at 50 ns, codes 0 and 31, slow_cold (mV)
+        - -4.78, -7.04
+        - -2.07, -3.39
+      * - vb2 error at 50 ns, slow_cold (mV)
+        - -0.71, -1.05
+        - -0.96, -1.40
+      * - worst error at 50 ns, tt and fast_hot (mV)
+        - 0.12, 0.008
+        - 0.083, 0.008
+      * - t_rewake, slow_cold (ns)
+        - 42.4 (CI run of b1566da)
+        - 40.45
+      * - flatness, tt and slow_cold (dB)
+        - 0.1314, 1.1116
+        - 0.1327, 1.1104
+      * - gain_range at 8 GHz, tt and slow_cold (dB)
+        - 35.733, 29.375
+        - 35.733, 29.375
+      * - input_rl, tt and slow_cold (dB)
+        - 10.983, 11.887
+        - 10.983, 11.887
+      * - gain at 4 GHz, code 16, vctrl 0 V, tt and slow_cold (dB)
+        - 9.6187, 7.5565
+        - 9.6041, 7.5423
+      * - noise figure at 4 GHz, tt (dB)
+        - 16.030
+        - 16.031
+      * - loop margins, bias_ptat and cell_bias, tt (degrees)
+        - 78.34, 61.28
+        - 78.34, 61.28
+
+   The rewake_bias figures are from ``signoff sim benches/blocks.toml rewake_bias`` (schematic
+   cells), the ac figures from ``signoff sim signoff/almgain.toml ac`` (extracted unit cells) and
+   t_rewake from ``signoff sim signoff/almgain.toml wake --corner slow_cold`` (extracted unit
+   cells), all on aa4be50, where the wake bench also gave 9.38 dB at the pilot (code 26) and t_cal
+   of 0.434 us. The 2.4 pF column is from the same commands on 0bf0d8b (rewake_bias at slow_cold)
+   and c7e084d (ac), with tt and fast_hot from the table above. The noise figure is from the noise
+   block bench (schematic) on c7e084d and ef1c16b, and the loop margins from the loop bench on
+   b8fd124 and ef1c16b, which gave the same margins at every corner and crossing.
+   The model bench at tt on ef1c16b gives model_match 0.244 dB and db_linearity 0.778 dB, as
+   before.
 
 Operating point of the enabled chip (continued)
    With the names fixed, source stepping still failed while the powered-down detector's inner
@@ -611,15 +697,14 @@ Newton held at the nodeset
    by plain Newton in about 2.5 s of CPU, against 20 to 40 s with source stepping before.
 
 Loop bench operating point
-   The loop bench has no settle transient to start from, and each of its two PTAT copies also
-   has a zero-current operating point. Plain Newton fails from its start at tt. Without the
-   1e-10 gmin and the 1 Gohm shunt, ngspice's dynamic gmin stepping converges at tt but every
-   method fails at slow_cold, transient included (loop bench, 17 s and 3 min of CPU). With them
-   it converges by gmin stepping at tt and by source stepping at slow_cold and fast_hot, in 8 to
+   The loop bench has no settle transient of the whole chip to start from, and each of its two
+   PTAT copies also has a zero-current operating point. Plain Newton fails from its start at tt.
+   Without the 1e-10 gmin and the 1 Gohm shunt, ngspice's dynamic gmin stepping converges at tt but
+   every method fails at slow_cold, transient included (loop bench, 17 s and 3 min of CPU). With
+   them it converges by gmin stepping at tt and by source stepping at slow_cold and fast_hot, in 8 to
    21 s. A static nodeset of both copies at their tt operating point left Newton held at the
-   nodeset at tt. The deck cannot count its own methods either, because a failed first try
-   prints an Error line, which the sign-off takes as a failed run. The loop bench therefore keeps
-   its aids and ngspice's own sequence, and the case is open (pending).
+   nodeset at tt. The bench now wakes its own circuit first (see Loop bench from its settled wake
+   below).
 
 Operating point methods and their counts
    The ac and headroom benches start every state with plain Newton (gmin 1e-12, no shunt, no
@@ -2144,6 +2229,85 @@ Loop bench operating point at the crossings
 The rows at tt, slow_cold and fast_hot are from ``signoff sim signoff/almgain.toml loop --corner C``
 and the crossings from ``benches/blocks.toml``. The before column of the crossings is the table in
 Crossings above, and of tt, slow_cold and fast_hot the same command on the tree before this work.
+
+Loop bench from its settled wake
+   The fixed nodeset above was taken apart at slow_cold by replacing one group of nodes at a time
+   with the corner's own operating point and running plain Newton without the aids. No node lacked
+   a DC path. Newton failed for two reasons. In the bias_ptat copies, the core nodes na, nb, nb8
+   and ne were held at the mean of the corners, whose Vbe is about 0.1 V too small at -40 C. In the
+   cell_bias copies, the error amplifier outputs y1 and y2 were held at 1.64 V against 1.38 V at
+   slow_cold, where the 200 um output device is then nearly off. The set also held the start-up
+   logic nodes (ed, k2, kickb, kickdb) at the mean supply, 0.155 V above vcc at 2.375 V. Leaving
+   those nodes free, or setting each node a fixed drop below {vdd}, still failed at three to four
+   corners, because a held error amplifier input then drives y1 to a rail. With the aids and no
+   nodeset every corner converged to the same state, and a start forced high or low at vb1 and y1
+   reached it too, so the replica loops have one DC state. The PTAT core's zero-current state is
+   left by its start-up circuit at DC as in a wake. Nothing in the circuit was changed.
+
+   The loop bench is now a command bench (``benches/loop_command.py``) that wakes its own circuit,
+   as the ac bench wakes the chip. The supply, the steering bases and the vref load level ramp over
+   100 ns, both enables rise at 150 ns, and the transient runs to 450 ns. Its last point becomes the
+   nodeset under the ac bench's rules, and the ac bench's methods are tried in turn, plain Newton
+   with no gmin aid or shunt first. The bench prints the method and the count of later methods.
+   The steering bases must ramp with the supply, because held at their full level they stopped the
+   transient's first step in the unit cells' Q3 at fast_cold and both passive crossings.
+
+.. list-table:: Loop bench margins for bias_ptat and cell_bias (degrees), the method that found the operating point, and ngspice CPU
+   :header-rows: 1
+
+   * - corner
+     - before, fixed nodeset and aids
+     - after
+     - method after
+     - CPU after
+   * - tt
+     - 78.33, 61.28 (Newton)
+     - 78.34, 61.28
+     - 1, plain Newton
+     - 4 s
+   * - slow_cold
+     - 81.21, 63.74 (source stepping)
+     - 81.21, 63.74
+     - 1
+     - 5 s
+   * - fast_hot
+     - 77.22, 57.61 (source stepping)
+     - 77.23, 57.61
+     - 1
+     - 4 s
+   * - slow_hot
+     - 87.65, 60.44 (source stepping)
+     - 87.63, 60.44
+     - 3, the aids and source stepping
+     - 13 s
+   * - fast_cold
+     - 74.93, 60.24 (Newton)
+     - 74.97, 60.24
+     - 1
+     - 5 s
+   * - fast_hot_low
+     - 82.66, 56.22 (Newton)
+     - 82.65, 56.22
+     - 1
+     - 4 s
+   * - passive_slow
+     - 77.76, 67.42 (Newton)
+     - 77.78, 67.42
+     - 1
+     - 4 s
+   * - passive_fast
+     - 79.54, 56.09 (Newton)
+     - 79.54, 56.09
+     - 1
+     - 4 s
+
+The after column is from ``signoff sim signoff/almgain.toml loop`` (schematic of bias_ptat and
+cell_bias, extracted unit cells) and ``signoff sim benches/blocks.toml loop`` (schematic) on
+b8fd124. The margins moved by at most 0.04 degrees. At slow_hot plain Newton fails from the
+settled state and also from the operating point that the aids give, and the cell_bias copies alone
+reproduce it, with no node moving over the last iterations, so Newton is held at the nodeset as in
+Newton held at the nodeset above. Dynamic gmin stepping without the aids converges there too. That
+crossing is open (pending).
 
 Flatness at fast_cold
    The ac bench at fast_cold (``signoff sim benches/blocks.toml ac --corner fast_cold``,
