@@ -6,6 +6,7 @@ BENCHES := cal ac wake headroom compress supply startup loop logic flow model
 BLOCK_BENCHES := converter detector noise selfheat logic_power unit_cell_1 unit_cell_2 cal_settle cal_ratio rewake_bias
 CROSSING_BENCHES := startup loop supply converter headroom detector unit_cell_1 unit_cell_2
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,passive_slow,passive_fast
+AC_CROSSINGS := slow_hot,slow_hot_high,slow_cold_high,fast_cold,fast_cold_low,fast_hot_low,typical_cold_low,typical_cold_high,typical_hot_low,typical_hot_high
 PILOT_LEVELS := m26 m20 m14
 JOBS ?= 2
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -13,7 +14,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PLOT_VALUES ?= build/signoff/almgain/spec/values.csv
 PLOT_WAKE := build/plots/wake/spec/wake/tt/wake.txt
 
-.PHONY: all setup rtl layout extract layout-png plots test signoff pending crossings cal-crossings cal-pilot rf-tables rf-tables-all model-draws clean $(BENCHES) $(BLOCK_BENCHES)
+.PHONY: all setup rtl layout extract layout-png plots test signoff pending crossings ac-crossings cal-crossings cal-pilot rf-tables rf-tables-all model-draws clean $(BENCHES) $(BLOCK_BENCHES)
 
 all: rtl layout extract
 
@@ -71,6 +72,10 @@ crossings: setup rtl
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim benches/blocks.toml $$bench --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/$$bench || exit 1; \
 	done
+
+# Sweep the chip with its extracted unit cells at every crossing of supply and temperature
+ac-crossings: setup rtl extract
+	signoff sim benches/extracted_crossings.toml ac --corner $(AC_CROSSINGS) -j $(JOBS) --out build/crossings/ac-extracted
 
 # Calibrate the nominal chip once at each crossing, without mismatch
 cal-crossings: setup rtl
