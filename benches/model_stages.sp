@@ -68,7 +68,7 @@ XRb2s b2s vb2s 0 rppd w=1u l=4u
 XCw2s b2s 0 cparasitic c=10f
 X2s b2s o2s vsteer_p2 vsteer_n2 vcc 0 unit_cell_2
 XRL2s vcc l2s 0 rppd w=10u l=1.7u
-XL2s l2s o2s peaking_inductor l=0.45n
+XL2s l2s o2s peaking_inductor l=0.52n
 XCw3s o2s 0 cparasitic c=30f
 Cport_s2a b2s port_s2a 1
 Vport_s2a port_s2a 0 dc 0 ac 1
@@ -107,7 +107,7 @@ XRb2c b2c vb2c 0 rppd w=1u l=4u
 XCw2c b2c 0 cparasitic c=10f
 X2c b2c o2c vsteer_pc vsteer_nc vcc 0 unit_cell_2
 XRL2c vcc l2c 0 rppd w=10u l=1.7u
-XL2c l2c o2c peaking_inductor l=0.45n
+XL2c l2c o2c peaking_inductor l=0.52n
 XCw3c o2c 0 cparasitic c=30f
 XCoutc o2c rf_outc cap_cmim w=73u l=73u
 XCpoc rf_outc 0 cparasitic c=40f

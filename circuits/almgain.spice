@@ -40,7 +40,7 @@ XRterm b1 vb1 gnd rppd w=20u l=3.5u                 ; 50 ohm termination
 * stage 1
 X1 b1 o1 vsteer_p vsteer_n vcc gnd unit_cell_1
 XRL1 vcc l1 gnd rppd w=4u l=3.6u                    ; 250 ohm sets most of the gain
-XL1 l1 o1 peaking_inductor l=1.38n                ; sets 12 GHz between the slow_cold droop and the fast_cold peaking
+XL1 l1 o1 peaking_inductor l=1.38n                ; lifts 12 GHz against the stage 1 load pole
 
 * interstage
 XCc o1 b2 cap_cmim w=34.6u l=34.6u                  ; 1.8 pF, so that b2 settles behind vb2 within the wake budget
@@ -49,7 +49,7 @@ XRb2 b2 vb2 gnd rppd w=1u l=4u                      ; 1.1 kohm
 * stage 2 and output
 X2 b2 o2 vsteer_p vsteer_n vcc gnd unit_cell_2
 XRL2 vcc l2 gnd rppd w=10u l=1.7u                   ; 50 ohm back-termination
-XL2 l2 o2 peaking_inductor l=0.45n
+XL2 l2 o2 peaking_inductor l=0.52n                ; balances the 12 GHz droop at slow_hot against the peaking at fast_cold, extracted cells
 XCout o2 rf_out cap_cmim w=73u l=73u
 XCpo rf_out gnd cparasitic c=40f
 

@@ -1726,6 +1726,202 @@ Peaking at fast_cold and fast_hot_low
    1.345 and 0.591 V at tt, 1.325 and 0.562 V at slow_cold and 1.424 and 0.515 V at fast_hot,
    with 0, 0 and 1 of 19 states at a later method, as before.
 
+Peaking on the extracted cells at the crossings
+   L1 at 1.38 nH was chosen from the schematic cells at fast_cold and fast_hot_low, while the
+   flatness row is an extracted row. ``make ac-crossings`` runs the ac bench on the extracted unit
+   cells (``benches/extracted_crossings.toml``) at every crossing of supply and temperature with
+   typical, slow and fast transistors. On e78f79e it gave 1.569 dB at slow_hot (ss, 2.375 V, 85 C)
+   and 1.526 dB at slow_hot_high (ss, 2.625 V, 85 C), over the 1.5 dB row, both a droop at
+   12 GHz (|S21| 8.25, 8.09, 7.51 and 6.54 dB at 2, 4, 8 and 12 GHz at slow_hot and code 16).
+   The extracted wiring adds about 0.7 dB of droop at slow_hot against the schematic cells
+   (0.873 dB), and takes about 0.4 dB off the peaking at fast_cold and fast_hot_low, so
+   the shorter L1 had bought margin where the extracted cells needed none.
+
+   Copies of the bench's decks at vctrl 0 V and codes 0, 16 and 31, started from the operating
+   points of the bench runs on e78f79e, swept L1 from 1.38 to 1.6 nH and L2 from 0.4 to 0.55 nH at
+   tt, slow_cold, fast_hot and the eight crossings that converge. slow_hot sets the droop end and
+   fast_cold the peaking end at every setting, 2.7 dB apart at 12 GHz. The resistor corner
+   moves the 12 GHz gain by +0.75 and -0.68 dB at tt (rppd at bcs and wcs), against about
+   +-0.2 dB for the capacitor and about +0.23 and -0.27 dB for the HBT corner, so the
+   spread follows the loads' resistance against fixed inductors. Per 0.05 nH, L2 lowers the droop
+   at slow_hot by 0.155 dB for 0.19 dB more peaking at fast_cold, where L1 costs 0.08 dB for
+   0.052 dB, so L2 trades the two ends more cheaply.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - L1, L2 (nH)
+        - worst flatness (dB)
+        - slow_hot (dB)
+        - fast_cold (dB)
+        - tt (dB)
+      * - 1.38, 0.45 (before)
+        - 1.569
+        - 1.569
+        - 1.085
+        - 0.187
+      * - 1.5, 0.45
+        - 1.445
+        - 1.445
+        - 1.276
+        - 0.133
+      * - 1.55, 0.45
+        - 1.393
+        - 1.393
+        - 1.355
+        - 0.179
+      * - 1.5, 0.48
+        - 1.390
+        - 1.352
+        - 1.390
+        - 0.204
+      * - 1.45, 0.5
+        - 1.385
+        - 1.343
+        - 1.385
+        - 0.204
+      * - 1.38, 0.52 (kept)
+        - 1.356
+        - 1.356
+        - 1.347
+        - 0.185
+
+   L2 went from 0.45 to 0.52 nH, with L1 left at 1.38 nH. The gain at 4 GHz rises by 0.06 to
+   0.09 dB at every corner, which the calibration takes out. The bench runs below
+   (``signoff sim signoff/almgain.toml ac --corner tt,slow_cold,fast_hot`` and ``make
+   ac-crossings``, extracted unit cells) give the new figures. Every state converged by the
+   first method except at slow_hot and slow_hot_high, where all 27 need the second plain-Newton
+   try, before and after.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - flatness before (dB)
+        - flatness after (dB)
+        - gain at 4 GHz, code 16, after (dB)
+        - gain_range after (dB)
+        - input_rl after (dB)
+      * - tt
+        - 0.187
+        - 0.185
+        - 9.638
+        - 35.73
+        - 10.98
+      * - slow_cold
+        - 1.239
+        - 1.025
+        - 7.568
+        - 29.38
+        - 11.89
+      * - fast_hot
+        - 0.921
+        - 1.183
+        - 11.472
+        - 39.05
+        - 9.84
+      * - slow_hot
+        - 1.569
+        - 1.356
+        - 8.173
+        - 30.24
+        - 11.94
+      * - slow_hot_high
+        - 1.526
+        - 1.313
+        - 8.469
+        - 30.17
+        - 11.93
+      * - slow_cold_high
+        - 1.212
+        - 0.998
+        - 7.731
+        - 31.80
+        - 11.87
+      * - fast_cold
+        - 1.085
+        - 1.347
+        - 10.438
+        - 42.96
+        - 9.78
+      * - fast_cold_low
+        - 1.073
+        - 1.335
+        - 10.266
+        - 39.90
+        - 9.79
+      * - fast_hot_low
+        - 0.901
+        - 1.163
+        - 11.161
+        - 38.88
+        - 9.85
+      * - typical_cold_low
+        - 0.090
+        - 0.244
+        - 8.825
+        - 34.08
+        - 10.97
+      * - typical_cold_high
+        - 0.084
+        - 0.257
+        - 8.990
+        - 36.81
+        - 10.95
+      * - typical_hot_low
+        - no operating point
+        - no operating point
+        -
+        -
+        -
+      * - typical_hot_high
+        - no operating point
+        - no operating point
+        -
+        -
+        -
+
+   The row now holds with 0.14 dB to spare at the worst crossing. A wider margin needs a
+   peaking whose height follows the load resistors, which lumped inductors of fixed value do
+   not give.
+
+Typical transistors at 85 C
+   At typical_hot_low and typical_hot_high (tt, 85 C) the ac bench finds no operating point for
+   its first state (code 0, vctrl 0 V) with any of its eight methods, before and after the L2
+   change, so flatness, gain_range and input_rl have no figure there (pending). The nodes that
+   swing are those of the powered-down detector: casc_n_a sits near -0.55 V while tail_a
+   alternates between 0 and 0.29 V and the substrate nodes of the input units follow. The same
+   first-method deck, from the same nodeset, converges at 84, 85.5 and 86 C and fails at 84.9 and
+   85 C, so Newton near the zero-bias point of these hot HBTs is chaotic rather than short of a
+   path. The powered-down detector alone, from no nodeset, fails at every 85 C corner and
+   converges at 27 and -40 C. Three mends were tried, on copies of the first state's deck and
+   with the bench on a copy of the tree, and none was kept.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - attempt
+        - change
+        - first state at typical_hot_low and typical_hot_high
+      * - 1
+        - detector paths: casc switches 4 um wide in place of 1 um, an ideal 1 kohm from each casc
+          node to gnd in place of the switches, a switch from each tail to gnd, and every MOS
+          switch of the detector replaced by a resistor
+        - fails in every case
+      * - 2
+        - nodeset rules: every detector node left free, or casc and tail held at 0 V as well
+        - fails, and slow_hot and fast_hot_low, which converge with the bench's rules, fail too
+      * - 3
+        - solver settings of the first method (itl1 1000, reltol 1e-3 and 1e-5, abstol 1e-10
+          with vntol 1e-5, gmin 1e-13), and the nodeset written with ten digits in place of six
+          (``signoff sim`` on a copy of the tree)
+        - fails in every case (KLU rejects the nodeset)
+
+   ``signoff sim benches/extracted_crossings.toml ac --corner typical_hot_low,typical_hot_high
+   --at temp=84,86`` converges in all 27 states by the first method and gives flatness 0.107 and
+   0.108 dB (2.375 V) and 0.121 and 0.119 dB (2.625 V) at 84 and 86 C, gain_range 34.47 dB or
+   more and input_rl 11.02 dB or more. These bracket the crossing but are not the crossing.
+
 Calibration timing
 ------------------
 

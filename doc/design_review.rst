@@ -157,6 +157,12 @@ Cases of the second review
        every power-down aborts a search, drops done and leads to a proper wake.
      - Icarus testbench case with an 18 ns low pulse between clock edges: the search is aborted
        and done drops.
+   * - 4
+     - Flatness 1.57 dB at ss, 2.375 V, 85 C on the extracted cells, because L1 was tuned on
+       schematic cells.
+     - low
+     - L2 from 0.45 to 0.52 nH, tuned on the extracted cells.
+     - ``make ac-crossings``: 1.36 dB worst. Open at tt and 85 C (no operating point).
 
 Review of the first circuit
 ---------------------------

@@ -200,7 +200,7 @@ Both install the Python packages in `requirements.txt` and build the cosimulated
 | `make BENCH CORNER=tt` | one bench of the sign-off at one corner (`cal`, `ac`, `wake`, `headroom`, `compress`, `supply`, `startup`, `loop`, `logic`, `flow`, `model`) |
 | `make BENCH CORNER=tt` | one block bench of `benches/blocks.toml` (`converter`, `detector`, `noise`, `selfheat`, `logic_power`, `unit_cell_1`, `unit_cell_2`, `cal_settle`, `cal_ratio`, `rewake_bias`), run in `build/blocks/BENCH` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges (`slow_hot`, `fast_cold`, `fast_hot_low`, `passive_slow`, `passive_fast` in `benches/blocks.toml`) |
-| `make ac-crossings` | the ac bench on the extracted unit cells at the ten crossings of supply and temperature with typical, slow and fast transistors (`benches/extracted_crossings.toml`, about 2.5 CPU minutes a crossing) |
+| `make ac-crossings` | the ac bench on the extracted unit cells at the ten crossings of supply and temperature with typical, slow and fast transistors (`benches/extracted_crossings.toml`, 64 to 167 s of ngspice CPU a crossing, and about 6 minutes at each of the two typical hot crossings, whose first state finds no operating point) |
 | `make cal-crossings` | the cal bench once on the nominal chip (no mismatch) at the five crossings |
 | `make cal-pilot` | the cal bench on the nominal chip at tt with the pilot at -26, -20 and -14 dBm, in `build/pilot/` (about 4 CPU minutes each, `-j2` runs two at once) |
 | `make rf-tables CORNER=tt` | S11, S21, S12 and S22 from 0.1 to 100 GHz in the ac bench's 27 settled states (`benches/rf.toml`, extracted unit cells), with a table of stability, output match, insertion phase and group delay in `build/rf/rf_table_tt.txt` (about 1.5 CPU minutes) |
