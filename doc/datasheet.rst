@@ -134,7 +134,7 @@ and vctrl at 0 V gives the same state within 0.05 VT at 85 C.
 Results
 -------
 
-Unless a row names another run, the figures below come from the whole CI run of commit b1566da
+Unless a row names another run, the figures below come from the whole CI run of commit 6b446f0
 (``.ci/run`` on a clean clone, 8 cores), which simulated the whole chip on transistors with the
 unit cells extracted from their layout (capacitance only) and every other block from its
 schematic, with the logic in d_cosim. The margin is the distance from the worst corner to the
@@ -151,22 +151,22 @@ limit.
      - Margin
    * - Gain at 4 GHz after calibration, 10 mismatch samples a corner
      - 8 to 10 dB
-     - 8.95 to 9.29 dB
-     - 9.19 to 9.72 dB
-     - 8.38 to 8.92 dB
-     - 0.28 dB
+     - 8.84 to 9.30 dB
+     - 9.20 to 9.73 dB
+     - 8.41 to 8.95 dB
+     - 0.27 dB
    * - Gain at 4 GHz after wake and calibration, at the pilot
      - 8 to 10 dB
-     - 9.05 dB
-     - 9.40 dB
-     - 8.65 dB
-     - 0.60 dB
-   * - Flatness, 2 to 12 GHz at maximum gain, worst code
+     - 9.07 dB
+     - 9.41 dB
+     - 8.68 dB
+     - 0.59 dB
+   * - Flatness, 2 to 12 GHz at maximum gain, worst code (ac bench in the CI run of 6b446f0)
      - at most 1.5 dB
-     - 0.13 dB
-     - 1.11 dB
-     - 1.11 dB
-     - 0.39 dB
+     - 0.18 dB
+     - 1.03 dB
+     - 1.18 dB
+     - 0.32 dB
    * - Control range at 8 GHz, worst code
      - at least 20 dB
      - 35.7 dB
@@ -183,27 +183,26 @@ limit.
      - at most 1 us
      - 0.434 us
      - 0.434 us
-     - 0.254 us
+     - 0.433 us
      - 0.566 us
    * - Re-enable with a held code to gain within 0.5 dB
      - at most 50 ns
-     - 27.4 ns
-     - 42.4 ns
-     - 20.4 ns
-     - 7.6 ns
+     - 25.4 ns
+     - 40.4 ns
+     - 19.4 ns
+     - 9.6 ns
    * - Supply current, enabled, worst state (tt only)
      - at most 40 mA
      - 33.6 mA
      -
      -
      - 6.4 mA
-   * - Supply current, disabled at 85 C, logic as routed standard cells (supply bench,
-       ``signoff sim`` on 4520d64)
+   * - Supply current, disabled at 85 C, logic as routed standard cells
      - at most 10 uA
      - 2.92 uA
      - 2.35 uA
-     - 4.89 uA
-     - 5.11 uA
+     - 4.90 uA
+     - 5.10 uA
    * - Bias start, enable to PTAT current within 2%
      - at most 20 ns
      - 7.91 ns
@@ -238,20 +237,23 @@ limit.
      - at least 0.5 V
      - 0.591 V
      - 0.562 V
-     - 0.514 V
-     - 0.014 V
-   * - Input 1 dB compression at 4 GHz, vctrl 0 V, code 16 (compress bench on 8f70541,
-       stretch)
+     - 0.515 V
+     - 0.015 V
+   * - Input 1 dB compression at 4 GHz, vctrl 0 V, code 16 (stretch)
      - at least -15 dBm
-     - -12.44 dBm
-     - -13.80 dBm
-     - -11.37 dBm
-     - 1.20 dB
+     - -12.37 dBm
+     - -13.74 dBm
+     - -11.29 dBm
+     - 1.26 dB
 
 The control range and flatness hold over the whole trim range, because each is the worst over
-codes 0, 16 and 31. The input compression point moves with the code, because the code raises the
-first stage's gain: at slow_cold and code 31, where the calibration can end, it is -15.11 dBm,
-0.11 dB short of the stretch row. The compression comes from Q2 of cell 2, whose current is cut
+codes 0, 16 and 31. Over the crossings of supply and temperature with typical, slow and fast
+transistors, with the extracted unit cells, the worst flatness is 1.36 dB, at slow process,
+2.375 V and 85 C (``make ac-crossings`` on 6b446f0), and at typical process and 85 C the ac
+bench finds no operating point, so flatness has no figure there. The input compression point
+moves with the code, because the code raises the first stage's gain: at slow_cold and code 31,
+where the calibration can end, it is -15.05 dBm (``signoff sim`` of a copy of the compress deck
+at code 31 on 6b446f0), 0.05 dB short of the stretch row. The compression comes from Q2 of cell 2, whose current is cut
 off for part of each cycle at -12 dBm, not from headroom.
 
 Gain control
@@ -270,7 +272,7 @@ S-parameters
 
 The plot shows code 16 at tt at maximum and minimum gain. The table gives the worst figures over
 the 27 gain states (vctrl 0 to 2 V in 0.25 V steps at codes 0, 16 and 31), from the sparam bench
-(``make rf-tables-all`` on 767c1b4, extracted unit cells, ideal supplies and no package).
+(``make rf-tables-all`` on 6b446f0, extracted unit cells, ideal supplies and no package).
 
 .. list-table::
    :header-rows: 1
@@ -280,33 +282,33 @@ the 27 gain states (vctrl 0 to 2 V in 0.25 V steps at codes 0, 16 and 31), from 
      - slow_cold
      - fast_hot
    * - Output return loss, 2 to 12 GHz, worst state
-     - 16.6 dB
-     - 14.7 dB
-     - 18.1 dB
+     - 14.8 dB
+     - 13.6 dB
+     - 15.5 dB
    * - Rollet's mu, 0.1 to 100 GHz, lowest over states (at 100 GHz)
-     - 1.031
      - 1.029
-     - 1.033
+     - 1.028
+     - 1.032
    * - Insertion phase spread at 4 GHz, states at or above -20 dB
-     - 1.79 deg
-     - 1.08 deg
-     - 2.58 deg
+     - 1.78 deg
+     - 1.07 deg
+     - 2.56 deg
    * - Insertion phase spread at 8 GHz, states at or above -20 dB
-     - 2.86 deg
-     - 1.60 deg
-     - 4.03 deg
+     - 2.84 deg
+     - 1.59 deg
+     - 4.00 deg
    * - Group delay, 2 to 12 GHz, states at or above -20 dB
-     - 18.3 to 22.3 ps
-     - 21.7 to 26.6 ps
-     - 14.3 to 19.5 ps
+     - 18.3 to 22.8 ps
+     - 21.7 to 27.0 ps
+     - 14.3 to 19.6 ps
    * - Insertion phase spread at 4 and 8 GHz, all 27 states
-     - 16.6 and 14.6 deg
-     - 9.95 and 10.3 deg
-     - 23.1 and 18.3 deg
+     - 16.5 and 14.5 deg
+     - 9.93 and 10.2 deg
+     - 23.1 and 18.1 deg
    * - Group delay, 2 to 12 GHz, all 27 states
-     - 18.3 to 36.4 ps
-     - 20.0 to 33.4 ps
-     - 14.3 to 38.3 ps
+     - 18.3 to 37.1 ps
+     - 20.1 to 33.8 ps
+     - 14.3 to 39.5 ps
 
 mu stays above 1 at every frequency, state and corner, so the amplifier is unconditionally
 stable with ideal supplies. S12 is -64 to -105 dB, so mu is close to 1/abs(S22), and its
@@ -322,9 +324,12 @@ Calibration
 
 .. image:: cal_samples.png
 
+The plot shows the calibrated gain of the cal bench's 10 mismatch samples at each corner, with
+their mean and three sigma (CI run of 6b446f0, extracted unit cells).
+
 The calibration trims the maximum gain against the detector's ratio of output to input, not
-against the pilot's level. The cal bench on the nominal chip at tt (``make cal-pilot``, extracted
-unit cells, circuits of 903adc7) gives:
+against the pilot's level. The cal bench on the nominal chip at tt (``make cal-pilot`` on
+6b446f0, extracted unit cells) gives:
 
 .. list-table::
    :header-rows: 1
@@ -333,23 +338,24 @@ unit cells, circuits of 903adc7) gives:
      - Code
      - Small-signal gain after calibration
    * - -26 dBm
-     - 14
-     - 9.16 dB
+     - 13
+     - 8.94 dB
    * - -20 dBm
      - 14
-     - 9.16 dB
+     - 9.18 dB
    * - -14 dBm
      - 17
-     - 9.86 dB
+     - 9.88 dB
 
-Between -26 and -20 dBm the result does not move. At -14 dBm the chain compresses at the
-pilot, so the search ends three codes higher and the small-signal gain after calibration is
-0.70 dB higher. Keep the pilot at or below -20 dBm.
+Between -26 and -20 dBm the result moves by one code (0.24 dB), because the detector's trip
+point sits 0.16 dB lower at the smaller pilot. At -14 dBm the chain compresses at the pilot, so
+the search ends three codes higher and the small-signal gain after calibration is 0.70 dB
+higher. Keep the pilot at -20 dBm.
 
-The wake plot below shows the gain at 4 GHz from the wake bench at tt (``signoff sim`` on
-4520d64, extracted unit cells): the search steps the gain between 7.5 and 9.6 dB, done rises at
+The wake plot below shows the gain at 4 GHz from the wake bench at tt (CI run of 6b446f0,
+extracted unit cells): the search steps the gain between 7.6 and 9.6 dB, done rises at
 0.43 us, en falls at 520 ns with hold high, and the re-enable at 600 ns returns to the held
-gain in 27 ns.
+gain in 25 ns.
 
 .. image:: wake.png
 
@@ -358,9 +364,9 @@ Gain error before and after calibration
 
 Without calibration the chip would keep the reset code 16. Its gain there moves with the corner
 and with mismatch, and the calibration takes both out to within the trim step and the detector's
-own spread. The model's figures come from ``make model-draws`` on 0bf0d8b (model bench at each
+own spread. The model's figures come from ``make model-draws`` on 6b446f0 (model bench at each
 corner, extracted unit cells, 10,000 draws a corner with the spreads of the cal bench), and the
-cal bench's from the CI run of b1566da (10 samples a corner).
+cal bench's from the CI run of 6b446f0 (10 samples a corner).
 
 .. list-table::
    :header-rows: 1
@@ -370,37 +376,37 @@ cal bench's from the CI run of b1566da (10 samples a corner).
      - slow_cold
      - fast_hot
    * - Gain at code 16 before calibration, nominal chip (model)
-     - 9.47 dB
-     - 7.47 dB
-     - 11.21 dB
+     - 9.49 dB
+     - 7.48 dB
+     - 11.24 dB
    * - Error from 9 dB before calibration, nominal chip (model)
-     - +0.47 dB
-     - -1.53 dB
-     - +2.21 dB
+     - +0.49 dB
+     - -1.52 dB
+     - +2.24 dB
    * - Sigma of the gain at code 16 under mismatch (cal bench, 3 samples of an earlier deck)
      - 0.62 dB
      - 0.53 dB
      - 0.67 dB
    * - Trim range, code 0 to code 31 (model)
-     - 5.42 to 12.81 dB
-     - 3.93 to 10.42 dB
-     - 6.78 to 14.74 dB
+     - 5.44 to 12.83 dB
+     - 3.95 to 10.43 dB
+     - 6.81 to 14.77 dB
    * - Calibrated gain, mean and sigma (model, 10,000 draws)
-     - 9.16 dB, 0.086 dB
-     - 9.48 dB, 0.164 dB
-     - 8.75 dB, 0.219 dB
+     - 9.13 dB, 0.086 dB
+     - 9.47 dB, 0.163 dB
+     - 8.75 dB, 0.222 dB
    * - Calibrated gain, mean less and plus 3 sigma (model)
-     - 8.90 to 9.41 dB
-     - 8.99 to 9.97 dB
-     - 8.09 to 9.41 dB
+     - 8.88 to 9.39 dB
+     - 8.98 to 9.96 dB
+     - 8.08 to 9.41 dB
    * - Calibrated gain, mean and sigma (cal bench)
-     - 9.11 dB, 0.100 dB
-     - 9.46 dB, 0.166 dB
-     - 8.69 dB, 0.177 dB
+     - 9.08 dB, 0.141 dB
+     - 9.45 dB, 0.177 dB
+     - 8.68 dB, 0.159 dB
    * - Calibrated gain, mean less and plus 3 sigma (cal bench)
-     - 8.81 to 9.41 dB
-     - 8.96 to 9.95 dB
-     - 8.15 to 9.22 dB
+     - 8.66 to 9.50 dB
+     - 8.92 to 9.98 dB
+     - 8.21 to 9.16 dB
 
 Before calibration the gain error reaches about -3.1 dB at slow_cold and +4.2 dB at fast_hot at
 three sigma. After it, every corner is inside 9 plus or minus 1 dB at three sigma. The
@@ -440,7 +446,7 @@ Iu RE (2a - 1), and the signal splits by the small-signal conductances.
      - 0.902 dB
      - 0.733 dB
 
-These are from ``make model-draws`` on 0bf0d8b.
+These are from ``make model-draws`` on 6b446f0.
 
 Noise
 -----

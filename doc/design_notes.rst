@@ -1885,6 +1885,21 @@ Peaking on the extracted cells at the crossings
    peaking whose height follows the load resistors, which lumped inductors of fixed value do
    not give.
 
+   The model's stage copies (``benches/model_stages.sp``) carry L2 at 0.52 nH as well. The
+   whole CI run of 6b446f0 gave every row of README's results table with the new L2. The
+   calibrated gain moved by at most 0.03 dB in its means (9.08, 9.45 and 8.68 dB), because the
+   detector reads the output after L2 and the search takes out the 4 GHz shift. The slow_cold
+   mean plus three sigma is 9.98 dB (9.95 dB before), t_rewake 40.4 ns at slow_cold, ip1db at
+   code 16 -13.74 dBm at slow_cold, model_match 0.244 dB, and the planted faults were caught. A
+   copy of the compress deck at code 31 gives -15.05 dBm at slow_cold (-15.11 dBm before), and
+   the headroom bench at fast_cold on the schematic cells (``signoff sim benches/blocks.toml
+   headroom --corner fast_cold``) still reads 0.470 V in the detector's cascodes. Output return
+   loss from 2 to 12 GHz fell to 14.8, 13.6 and 15.5 dB (``make rf-tables-all``), which no row
+   bounds. ``make cal-pilot`` on the nominal chip at tt ends at code 13 (8.94 dB) with a -26 dBm
+   pilot and at code 14 (9.18 dB) with -20 dBm, where both ended at code 14 (9.16 dB) on the
+   circuits of 903adc7. The trip point at -26 dBm sits 0.16 dB below the one at -20 dBm, and it
+   now falls on the other side of a code boundary.
+
 Typical transistors at 85 C
    At typical_hot_low and typical_hot_high (tt, 85 C) the ac bench finds no operating point for
    its first state (code 0, vctrl 0 V) with any of its eight methods, before and after the L2

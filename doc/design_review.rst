@@ -70,8 +70,8 @@ Findings of the first review
      - The replicas copy Q1, Q2 and Q3, with replica Q3's base on its own copy of the vsteer
        common-mode drop.
      - Headroom bench (codes 0, 16 and 31, vctrl 0, 1 and 2 V, cal high and low, power-down),
-       rows headroom_max and headroom_min in the CI run of b1566da: highest 1.345, 1.325 and
-       1.424 V, lowest conducting 0.591, 0.562 and 0.514 V at tt, slow_cold and fast_hot. Closed.
+       rows headroom_max and headroom_min in the CI run of 6b446f0: highest 1.345, 1.325 and
+       1.424 V, lowest conducting 0.591, 0.562 and 0.515 V at tt, slow_cold and fast_hot. Closed.
    * - DR-6
      - With Vd driven to 8 VT, the shared emitter follows vsteer_p and Q2's Vce reaches 1.79 V at
        fast_hot.
@@ -188,7 +188,7 @@ README's results table names, unless a run is named in the row.
        3.2 to 3.5 VT (720 uA tail, 1 um mirror fingers at every corner), the output pair four
        units a side, Q4 returned through a decoupled resistor.
      - Converter bench (``make converter``) at three corners and the five crossings (half-swing
-       3.08 to 3.61 VT); ac bench range at 8 GHz in the CI run of b1566da on the extracted cells:
+       3.08 to 3.61 VT); ac bench range at 8 GHz in the CI run of 6b446f0 on the extracted cells:
        35.7, 29.4 and 39.0 dB at tt, slow_cold and fast_hot. Closed.
    * - RV-2
      - The corners alone used the whole trim range.
@@ -196,9 +196,9 @@ README's results table names, unless a run is named in the row.
      - Q2 of both cells split into separate units (gain sigma 0.52 to 0.15 to 0.22 dB), LSB of
        19 uA (+3.1 to +3.5 and -3.8 to -4.4 dB about code 16), and the written budget in the
        design notes.
-     - Trim range budget in the design notes; cal bench in the CI run of b1566da (extracted
-       cells): codes 11 to 17 at tt, 22 to 31 at slow_cold and 4 to 8 at fast_hot. One slow_cold
-       sample ended at code 31, the top of the range, at 9.49 dB. Closed on the range; the
+     - Trim range budget in the design notes; cal bench in the CI run of 6b446f0 (extracted
+       cells): codes 11 to 16 at tt, 22 to 31 at slow_cold and 4 to 8 at fast_hot. One slow_cold
+       sample ended at code 31, the top of the range, at 9.50 dB. Closed on the range; the
        calibrated gain is RV-14.
    * - RV-3
      - npn13G2 above 1.5 V at fast_hot in every gain state, and Q3 of cell 1 at 0.39 V at code
@@ -206,8 +206,8 @@ README's results table names, unless a run is named in the row.
      - high
      - Q4 returns through 110 ohm and 44 ohm decoupled by 1 pF and 2.4 pF, the common-mode drop
        is PTAT, the replicas copy the collector networks at the cells' density.
-     - Headroom bench (rows headroom_max and headroom_min) in the CI run of b1566da: highest
-       1.345, 1.325 and 1.424 V, lowest conducting 0.591, 0.562 and 0.514 V at tt, slow_cold and
+     - Headroom bench (rows headroom_max and headroom_min) in the CI run of 6b446f0: highest
+       1.345, 1.325 and 1.424 V, lowest conducting 0.591, 0.562 and 0.515 V at tt, slow_cold and
        fast_hot, after cell 1's replica current was set by an rsil resistor (cell 1 at 4.84 mA
        at fast_hot, not 5.64 mA). Closed at the three corners; at the crossing fast_cold the
        detector's cascodes read 0.470 V (pending, see RV-11).
@@ -219,15 +219,15 @@ README's results table names, unless a run is named in the row.
        follower before the rectifiers, a hold per half-cycle.
      - Detector bench (``make detector``): with the inputs biased from gnd, 18.9, 14.5 and
        20.0 mV/dB at tt, slow_cold and fast_hot and at most 4.63 mA at every crossing; residue
-       recomputed in the design notes. Cal bench in the CI run of b1566da: mean 9.11 dB at tt.
+       recomputed in the design notes. Cal bench in the CI run of 6b446f0: mean 9.08 dB at tt.
        The slope stays below 27 mV/dB and the offset phase is not built (pending). The corners
        are RV-14.
    * - RV-5
      - cal_gain had no bench.
      - high
      - The cal bench of the plan, 10 samples a corner, in CI.
-     - cal_gain runs in every CI run. In the CI run of b1566da all 30 samples met, 8.38 to
-       9.72 dB (see RV-14). Closed.
+     - cal_gain runs in every CI run. In the CI run of 6b446f0 all 30 samples met, 8.41 to
+       9.73 dB (see RV-14). Closed.
    * - RV-6
      - ac had no figure at slow_cold and fast_hot, loop none at tt and fast_hot, and the sweep
        covered vctrl 0 and 2 V only.
@@ -235,9 +235,8 @@ README's results table names, unless a run is named in the row.
      - ac: one wake transient a code, 27 states of vctrl 0 to 2 V in 0.25 V steps at codes 0, 16
        and 31, each with its own operating point from six option sets. loop: selft = 0 on the
        bench's diode loads.
-     - ac in the CI run of b1566da on the extracted cells: flatness 0.13, 1.11 and 1.11 dB,
-       input return loss 11.0, 11.9 and 9.84 dB over all 27 states. With L1 at 1.38 nH the
-       flatness is 0.19, 1.24 and 0.92 dB (ac bench on fd9b218). loop: 78.3, 81.2 and
+     - ac in the CI run of 6b446f0 on the extracted cells: flatness 0.18, 1.03 and 1.18 dB,
+       input return loss 11.0, 11.9 and 9.84 dB over all 27 states. loop: 78.3, 81.2 and
        77.2 deg, cell_bias 61.3, 63.7 and 57.6 deg (the deck keeps its gmin and 1 Gohm shunt,
        see RV-11). supply: 1.71, 1.53 and 2.05 uA disabled at 85 C. Closed.
    * - RV-7
@@ -245,7 +244,7 @@ README's results table names, unless a run is named in the row.
      - medium
      - Faster replica loops (output PMOS doubled, degeneration halved, loop 2's Miller matched to
        loop 1's), and trim DAC sinks of 1 um so that its reference node settles in about 15 ns.
-     - Wake bench in the CI run of b1566da: 27.4, 42.4 and 20.4 ns at tt, slow_cold and
+     - Wake bench in the CI run of 6b446f0: 25.4, 40.4 and 19.4 ns at tt, slow_cold and
        fast_hot, after the replica loops' degeneration went to 390 ohm (attempt 5). Closed.
    * - RV-8
      - Self-heating not simulated.
@@ -350,7 +349,8 @@ run that README's results table names, unless a run is named in the row.
        converges by Newton alone at tt, fast_cold, fast_hot_low and both passive crossings, and
        still needs its aids at slow_cold, fast_hot and slow_hot. L1 at 1.38 nH brings the ac
        bench's flatness at fast_cold from 1.665 to 1.469 dB and at fast_hot_low from 1.521 to
-       1.327 dB (schematic cells, fd9b218). Open (pending rows of the crossings and the loop).
+       1.327 dB (schematic cells, fd9b218); on the extracted cells L2 at 0.52 nH holds it to
+       1.36 dB at every crossing that converges (case 4 of the second review). Open (pending rows of the crossings and the loop).
    * - RV-12
      - The search waited 6 cycles and gave each bit 2, so done came 0.57 us after en.
      - medium
@@ -370,11 +370,10 @@ run that README's results table names, unless a run is named in the row.
        en_sync) and the wake deck at 750 ns, then 680 ns, against 900 ns. Step limits of 25 and
        30 ps gave more time points, not fewer, and reltol 2e-3 took 5% of the Newton iterations
        off with the same figures, so both decks now run at it.
-     - Whole CI run of b1566da: 59 minutes 56 seconds on 8 cores against 66 minutes 25 seconds
-       at 6930f63, 67 minutes at 4d60908 and an aim of 30 minutes. The benches used about 423
-       CPU minutes, 341 of them in the 30 cal samples (7 min 45 s to 15 min 23 s each, 24,870
-       time points) and 40 in the three wake runs, so 8 cores need at least 53 minutes. Open
-       after three attempts (pending, ci_run_time).
+     - Whole CI run of 6b446f0: 36 minutes 6 seconds and 235 CPU minutes on 8 cores, about 177
+       of them in the 30 cal samples, so 8 cores need about 30 minutes, against 59 minutes 56
+       seconds for b1566da and an aim of 30 minutes. Open after three attempts (pending,
+       ci_run_time).
    * - RV-14
      - The calibrated gain's mean moved with the corner (8.90, 9.33 and 8.43 dB), and its mean
        less three sigma at fast_hot was 7.84 dB.
@@ -384,13 +383,13 @@ run that README's results table names, unless a run is named in the row.
        The taps moved 0.13 dB up (37.32/13) so that both temperature ends sit about equally far
        from 9 dB, and then 0.10 dB further (37.75/13) so that both have about equal room at
        three sigma, with the same instance list and so the same mismatch draw.
-     - Cal bench in the CI run of b1566da, 10 samples a corner: means 9.11, 9.46 and 8.69 dB
-       (sigma 0.100, 0.166 and 0.177 dB) at tt, slow_cold and fast_hot, so the mean less and
-       plus three sigma lies inside 8 to 10 dB at every corner (8.81 to 9.41, 8.96 to 9.95 and
-       8.15 to 9.22 dB); trip_ratio_db means 9.23, 9.24 and 9.20 dB, within 0.04 dB of tt; the
-       trip in S21 terms moves +0.28 and -0.32 dB with the input match, which no on-chip ratio
+     - Cal bench in the CI run of 6b446f0, 10 samples a corner: means 9.08, 9.45 and 8.68 dB
+       (sigma 0.141, 0.177 and 0.159 dB) at tt, slow_cold and fast_hot, so the mean less and
+       plus three sigma lies inside 8 to 10 dB at every corner (8.66 to 9.50, 8.92 to 9.98 and
+       8.21 to 9.16 dB); trip_ratio_db means 9.21, 9.23 and 9.20 dB, within 0.03 dB of tt; the
+       trip in S21 terms moves +0.30 and -0.30 dB with the input match, which no on-chip ratio
        senses. Cal bench on the nominal chip at the five crossings (``make cal-crossings``):
-       match -0.49 to +0.19 dB, following the resistor corner alone. Closed, with 0.05 dB to
+       match -0.49 to +0.19 dB, following the resistor corner alone. Closed, with 0.02 dB to
        spare at slow_cold; the offset phase is not built.
    * - RV-15
      - The first table gave the first circuit's status for rows that later rows close.
@@ -422,9 +421,9 @@ Review of the third plan
        gain by an ac analysis in the cal run was not taken, because the logic in d_cosim starts
        afresh at every reset, so the operating point holds no calibrated code. The deck instead
        ends 20 ns after the pilot steps down, which moved tt sample 1 by 0.0004 dB.
-     - Whole CI run of b1566da, each bench's CPU in README: 7 min 45 s to 15 min 23 s a cal
-       sample and 11 min 53 s to 15 min 4 s a wake corner with eight runs sharing the machine,
-       over both budgets. Open (pending, ci_run_time).
+     - Whole CI run of 6b446f0, each bench's CPU in README: 4 min 41 s to 7 min 49 s a cal
+       sample and 9 min 19 s to 11 min 55 s a wake corner with eight runs sharing the machine,
+       over both budgets at slow_cold. Open (pending, ci_run_time).
    * - DR-17
      - About 16 cycles cannot be reached under the plan's wait rule.
      - medium
@@ -454,4 +453,4 @@ Review of the third plan
        notes): 9.47 dB and 8.57 dB systematic at slow_cold and fast_hot, 3 sigma of 0.46 and
        0.70 dB.
      - Cal bench mean and three sigma (as RV-14): inside the row at both ends in the CI run of
-       b1566da. The offset phase is not built. Closed.
+       6b446f0. The offset phase is not built. Closed.
