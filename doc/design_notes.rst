@@ -1732,7 +1732,7 @@ Peaking on the extracted cells at the crossings
    cells (``benches/extracted_crossings.toml``) at every crossing of supply and temperature with
    typical, slow and fast transistors. On e78f79e it gave 1.569 dB at slow_hot (ss, 2.375 V, 85 C)
    and 1.526 dB at slow_hot_high (ss, 2.625 V, 85 C), over the 1.5 dB row, both a droop at
-   12 GHz (|S21| 8.25, 8.09, 7.51 and 6.54 dB at 2, 4, 8 and 12 GHz at slow_hot and code 16).
+   12 GHz (|S21| 8.27, 8.10, 7.53 and 6.55 dB at 2, 4, 8 and 12 GHz at slow_hot and code 16).
    The extracted wiring adds about 0.7 dB of droop at slow_hot against the schematic cells
    (0.873 dB), and takes about 0.4 dB off the peaking at fast_cold and fast_hot_low, so
    the shorter L1 had bought margin where the extracted cells needed none.
@@ -1921,15 +1921,16 @@ Typical transistors at 85 C
       * - 1
         - detector paths: casc switches 4 um wide in place of 1 um, an ideal 1 kohm from each casc
           node to gnd in place of the switches, a switch from each tail to gnd, and every MOS
-          switch of the detector replaced by a resistor
+          switch of the detector that is on in power-down replaced by a resistor and the others
+          left out
         - fails in every case
       * - 2
         - nodeset rules: every detector node left free, or casc and tail held at 0 V as well
         - fails, and slow_hot and fast_hot_low, which converge with the bench's rules, fail too
       * - 3
-        - solver settings of the first method (itl1 1000, reltol 1e-3 and 1e-5, abstol 1e-10
-          with vntol 1e-5, gmin 1e-13), and the nodeset written with ten digits in place of six
-          (``signoff sim`` on a copy of the tree)
+        - solver settings of the first method at typical_hot_low (itl1 1000, reltol 1e-3 and
+          1e-5, abstol 1e-10 with vntol 1e-5, gmin 1e-13, KLU), and the nodeset written with ten
+          digits in place of six at both crossings (``signoff sim`` on a copy of the tree)
         - fails in every case (KLU rejects the nodeset)
 
    ``signoff sim benches/extracted_crossings.toml ac --corner typical_hot_low,typical_hot_high

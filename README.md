@@ -105,7 +105,7 @@ measure 5070 um2 and 12600 um2 and carry 81.5 fF and 169 fF of extracted wiring 
 
 On the extracted unit cells at the crossings of supply and temperature (`make ac-crossings` on
 6b446f0), flatness is at most 1.36 dB (slow process, 2.375 V, 85 C), gain_range at least
-30.2 dB and input_rl at least 9.78 dB. At typical process and 85 C the ac bench finds no
+30.17 dB and input_rl at least 9.77 dB. At typical process and 85 C the ac bench finds no
 operating point, so those two crossings have no figure (pending, design notes, Typical
 transistors at 85 C).
 
