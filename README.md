@@ -130,7 +130,10 @@ the spec check of `almgain.toml` took 2033 s and its three planted faults 91 s, 
 same machine. The 30 cal samples took about 177 of the CPU minutes and the three wake runs 32, so
 even a perfect packing on 8 cores needs about 30 minutes. All three configurations ended SIGNOFF
 PASS, with the layout fault caught by LVS and the three faults of `almgain.toml` caught by their
-rows.
+rows. A second whole run on 887895f, whose changes after 6b446f0 are documents, plots and the
+model draws' input, ran alone on the machine, gave every figure above unchanged, ended SIGNOFF
+PASS on all three configurations and took 34 minutes 50 seconds and 242 CPU minutes, still over
+the aim of 30 minutes (pending, ci_run_time).
 
 ## Model
 
